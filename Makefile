@@ -17,5 +17,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
 
+# CONTROL LOGIC
+CTRL_SOURCES := rtl/ishp_ctrl.sv tb/ishp_ctrl_cosim.sv
+
+ctrl: $(BUILD)/ctrl/ishp_ctrl.vvp
+
+$(BUILD)/ctrl/ishp_ctrl.vvp: $(CTRL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ishp_ctrl_cosim -o $@ $(CTRL_SOURCES)
+
 clean:
 	rm -rf $(BUILD)

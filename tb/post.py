@@ -1,0 +1,155 @@
+"""Figures of the ishpinbuffer testbenches, read from the files that each deck writes."""
+
+import os
+import sys
+
+import numpy as np
+
+import measure as m
+
+SETTLE_TOLERANCE = 1e-3
+STEP_GUARD = 50e-9
+LOAD_SETTLING = 2e-6
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise m.MeasurementError("SIGNOFF_VDD is not set to a number") from error
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def step(folder):
+    data = m.read_table(os.path.join(folder, "step.txt"))
+    t, source, out = m.column(data, "time"), m.column(data, "v(src)"), m.column(data, "v(out)")
+    middle = vdd() / 2
+    rise = m.first_crossing(t, source, middle, rising=True)
+    fall = m.first_crossing(t, source, middle, rising=False, after=rise)
+    show("t_settle_rise_us", 1e6 * m.settle_time(t, out, rise, fall - STEP_GUARD, SETTLE_TOLERANCE))
+    show("t_settle_fall_us", 1e6 * m.settle_time(t, out, fall, t[-1], SETTLE_TOLERANCE))
+
+
+def quiescent(folder):
+    data = m.read_table(os.path.join(folder, "quiescent.txt"))
+    t = m.column(data, "time")
+    start, stop = t[-1] - 2e-6, t[-1]
+    output = -m.mean_over(t, m.column(data, "i(vddo)"), start, stop)
+    total = output + sum(-m.mean_over(t, m.column(data, name), start, stop) for name in ("i(vdd)", "i(vddd)"))
+    show("iq_out_ua", 1e6 * output)
+    show("idd_ua", 1e6 * total)
+
+
+def offset(folder):
+    data = m.read_table(os.path.join(folder, "offset.txt"))
+    t = m.column(data, "time")
+    error = m.column(data, "v(out)") - m.column(data, "v(in)")
+    show("vos_mv", 1e3 * m.mean_over(t, error, t[-1] - 1e-6, t[-1]))
+
+
+def loop(folder):
+    voltage_run = m.read_table(os.path.join(folder, "loop_v.txt"))
+    current_run = m.read_table(os.path.join(folder, "loop_i.txt"))
+    frequency = np.real(voltage_run["frequency"])
+    if not np.array_equal(frequency, np.real(current_run["frequency"])):
+        raise m.MeasurementError("the two loop runs have different frequencies")
+    gain = m.tian_loop_gain(m.column(voltage_run, "v(fb)"), m.column(voltage_run, "i(vprobe)"),
+                            m.column(current_run, "v(fb)"), m.column(current_run, "i(vprobe)"))
+    show("pm_deg", m.phase_margin(frequency, gain))
+
+
+def gain(folder):
+    data = m.read_table(os.path.join(folder, "gain.txt"))
+    differential = m.column(data, "v(in)") - m.column(data, "v(fb)")
+    show("a0_db", m.gain_db(m.column(data, "v(out)")[0] / differential[0]))
+
+
+def linearity(folder):
+    data = m.read_table(os.path.join(folder, "linearity.txt"))
+    supply = vdd()
+    deviation = m.unity_deviation(m.column(data, "v(in)"), m.column(data, "v(out)"), 0.2, supply - 0.2, supply / 2)
+    show("dev_mv", 1e3 * deviation)
+
+
+def psrr(folder):
+    data = m.read_table(os.path.join(folder, "psrr.txt"))
+    frequency = np.real(data["frequency"])
+    show("psrr_1k_db", -m.gain_db(m.at_frequency(frequency, m.column(data, "v(out)"), 1e3)))
+
+
+def function(folder):
+    data = m.read_table(os.path.join(folder, "function.txt"))
+    t, enable = m.column(data, "time"), m.column(data, "v(en)")
+    logic_half = 0.5 * np.max(enable)
+    on = m.first_crossing(t, enable, logic_half, rising=True)
+    ready = m.first_crossing(t, m.column(data, "v(ready)"), logic_half, rising=True)
+    off = m.first_crossing(t, enable, logic_half, rising=False, after=ready)
+    ends = [when for when in m.step_ends(t, m.column(data, "v(src)"), 1e-3, STEP_GUARD) if ready < when < off]
+    ends.append(off - STEP_GUARD)
+    if len(ends) < 8:
+        raise m.MeasurementError(f"{len(ends)} steps of the staircase lie between ready and power-down, not 8")
+    error, _ = m.worst_error(t, m.column(data, "v(in)"), m.column(data, "v(out)"), ends)
+    show("track_err_mv", 1e3 * error)
+    show("ibias_pd_mv", 1e3 * m.value_at(t, m.column(data, "v(ibias)"), on))
+
+
+def wake(folder):
+    data = m.read_table(os.path.join(folder, "wake.txt"))
+    t, out = m.column(data, "time"), m.column(data, "v(out)")
+    logic_half, supply = 0.5 * np.max(m.column(data, "v(en)")), vdd()
+    enable = m.first_crossing(t, m.column(data, "v(en)"), logic_half, rising=True)
+    release = m.first_crossing(t, m.column(data, "v(xdut.xcore.drv)"), supply / 2, rising=True)
+    ready = m.first_crossing(t, m.column(data, "v(ready)"), logic_half, rising=True)
+    settled = enable + m.settle_time(t, out, enable, t[-1], SETTLE_TOLERANCE)
+    held = t < release
+    show("t_wake_us", 1e6 * (settled - enable))
+    show("ready_margin_us", 1e6 * (ready - settled))
+    show("ibias_pd_mv", 1e3 * m.value_at(t, m.column(data, "v(ibias)"), enable))
+    show("out_excursion_off_mv", 1e3 * np.max(np.abs(out[held] - out[0])))
+    show("vddo_peak_off_ua", 1e6 * np.max(np.abs(m.column(data, "i(vddo)")[held])))
+
+
+def sequence(folder):
+    data = m.read_table(os.path.join(folder, "sequence.txt"))
+    t, supply = m.column(data, "time"), m.column(data, "v(vdd)")
+    released = m.column(data, "v(xdut.xcore.drv)") > supply / 2
+    if not released.any():
+        raise m.MeasurementError("the output is never released")
+
+    # The load's own settling after the supply ramp and after each release is left out.
+    powered = supply > 0.95 * vdd()
+    held = ~released & powered
+    events = np.nonzero((released[:-1] & ~released[1:]) | (~powered[:-1] & powered[1:]))[0]
+    for index in events:
+        held &= (t < t[index]) | (t > t[index] + LOAD_SETTLING)
+    if not held.any():
+        raise m.MeasurementError("no disabled interval to judge")
+    excursion = np.abs(m.column(data, "v(out)") - m.column(data, "v(mid)"))[held]
+    show("out_excursion_off_mv", 1e3 * np.max(excursion))
+    show("vddo_peak_off_ua", 1e6 * np.max(np.abs(m.column(data, "i(vddo)")[held])))
+
+
+BENCHES = {"step": step, "quiescent": quiescent, "offset": offset, "loop": loop, "gain": gain,
+           "linearity": linearity, "psrr": psrr, "wake": wake,
+           "function": function, "sequence": sequence}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](os.environ.get("SIGNOFF_DIR", "."))
+    except m.MeasurementError as error:
+        print(f"post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,40 @@
+ishpinbuffer wake from EN rising through the enable sequencer
+
+.include $ROOT/spice/ishp_core.spice
+.include $ROOT/spice/ishpinbuffer.spice
+.include $ROOT/tb/supplies.inc
+.include $ROOT/tb/ctrl.inc
+
+* wcase 0: IN at VDD/2+0.5 V into 10 kOhm || 30 pF
+* wcase 1: IN at VDD-0.2 V into 30 pF alone, held at 0 V while disabled
+* wcase 2: IN at 0.2 V into 30 pF alone, held at VDD while disabled
+.param fclk=20meg wcase=0
+.param vin={wcase == 0 ? vdd/2+0.5 : (wcase == 1 ? vdd-0.2 : 0.2)}
+.param rl={wcase == 0 ? 10k : 1T}
+.param vstart={wcase == 2 ? vdd : (wcase == 1 ? 0 : vdd/2)}
+.param t_en=2u t_end={t_en+540/fclk+3u}
+
+* SEQUENCER AT VDDD
+vclk CLK 0 pulse(0 {vddd} {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+vrst RST_N 0 pwl(0 0 0.2u 0 0.201u {vddd})
+ven EN 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd})
+xctrl VDDD CLK RST_N EN BIAS_OK EN_BIAS EN_DRIVE READY ishp_ctrl_cosim
+
+vsrc SRC 0 dc {vin}
+rsrc SRC IN 5k
+
+xdut VDD 0 VDDO 0 VDDD IBIAS IN OUT EN_BIAS EN_DRIVE BIAS_OK ishpinbuffer
+rload OUT MID {rl}
+cload OUT 0 30p
+.ic v(out)={vstart}
+
+.csparam t_end={t_end}
+
+.control
+save v(en) v(ready) v(out) v(ibias) i(vddo) v(xdut.xcore.drv)
+tran 2n $&t_end 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) v(ready) v(out) v(ibias) i(vddo) v(xdut.xcore.drv)
+.endc
+.end
