@@ -1,11 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
+CONFIG := signoff/ishpinbuffer.toml
+CORNER ?= tt
+PYTHON ?= python3
 
 LEAVES := ishp_bias ishp_input ishp_classab ishp_output ishp_lvlshift
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+BENCHES := function iq step loop gain linearity offset supply wake psrr sequence
 
-.PHONY: all netlists ctrl clean
+.PHONY: all netlists ctrl test unit signoff pending clean $(BENCHES)
 
 all: netlists ctrl
 
@@ -25,6 +29,26 @@ ctrl: $(BUILD)/ctrl/ishp_ctrl.vvp
 $(BUILD)/ctrl/ishp_ctrl.vvp: $(CTRL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ishp_ctrl_cosim -o $@ $(CTRL_SOURCES)
+
+# ONE BENCH AT ONE CORNER
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

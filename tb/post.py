@@ -10,6 +10,7 @@ import measure as m
 SETTLE_TOLERANCE = 1e-3
 STEP_GUARD = 50e-9
 LOAD_SETTLING = 2e-6
+SUPPLY_GUARD = 200e-9
 
 
 def vdd():
@@ -95,7 +96,7 @@ def function(folder):
         raise m.MeasurementError(f"{len(ends)} steps of the staircase lie between ready and power-down, not 8")
     error, _ = m.worst_error(t, m.column(data, "v(in)"), m.column(data, "v(out)"), ends)
     show("track_err_mv", 1e3 * error)
-    show("ibias_pd_mv", 1e3 * m.value_at(t, m.column(data, "v(ibias)"), on))
+    show("ibias_pd_mv", 1e3 * m.value_at(t, m.column(data, "v(ibias)"), on - STEP_GUARD))
 
 
 def wake(folder):
@@ -109,7 +110,7 @@ def wake(folder):
     held = t < release
     show("t_wake_us", 1e6 * (settled - enable))
     show("ready_margin_us", 1e6 * (ready - settled))
-    show("ibias_pd_mv", 1e3 * m.value_at(t, m.column(data, "v(ibias)"), enable))
+    show("ibias_pd_mv", 1e3 * m.value_at(t, m.column(data, "v(ibias)"), enable - STEP_GUARD))
     show("out_excursion_off_mv", 1e3 * np.max(np.abs(out[held] - out[0])))
     show("vddo_peak_off_ua", 1e6 * np.max(np.abs(m.column(data, "i(vddo)")[held])))
 
@@ -134,9 +135,38 @@ def sequence(folder):
     show("vddo_peak_off_ua", 1e6 * np.max(np.abs(m.column(data, "i(vddo)")[held])))
 
 
+def lvlshift(folder):
+    data = m.read_table(os.path.join(folder, "lvlshift.txt"))
+    t, source, out = m.column(data, "time"), m.column(data, "v(a)"), m.column(data, "v(y)")
+    logic_half, supply_half = 0.5 * np.max(m.column(data, "v(vddd)")), vdd() / 2
+    lost = m.first_crossing(t, m.column(data, "v(vddd)"), logic_half, rising=False)
+    delays, static = {True: [], False: []}, []
+    edges = [(m.first_crossing(t, source, logic_half, rising=True), True)]
+    while True:
+        when, rising = edges[-1]
+        try:
+            edges.append((m.first_crossing(t, source, logic_half, rising=not rising, after=when), not rising))
+        except m.MeasurementError:
+            break
+
+    # Edges that VDDD's own fall could disturb are left out.
+    edges = [(when, rising) for when, rising in edges if when < lost - SUPPLY_GUARD]
+    for when, rising in edges:
+        delays[rising].append(m.first_crossing(t, out, supply_half, rising, after=when) - when)
+    for when, _ in edges[1:]:
+        static.append(-m.mean_over(t, m.column(data, "i(vdd)"), when - 100e-9, when - 10e-9))
+    if not delays[False] or not static:
+        raise m.MeasurementError("the input has fewer than two edges")
+    show("t_rise_ns", 1e9 * max(delays[True]))
+    show("t_fall_ns", 1e9 * max(delays[False]))
+    show("i_static_na", 1e9 * max(static))
+    show("y_novddd_mv", 1e3 * np.max(out[t > lost + 1e-6]))
+
+
 BENCHES = {"step": step, "quiescent": quiescent, "offset": offset, "loop": loop, "gain": gain,
            "linearity": linearity, "psrr": psrr, "wake": wake,
-           "function": function, "sequence": sequence}
+           "function": function, "sequence": sequence,
+           "lvlshift": lvlshift}
 
 
 def main(arguments):

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan.
+Each finding below is a failing case that they worked through by hand. The plan was fixed for each one,
+no limit was eased, and every finding is covered by a testbench row that runs in sign-off.
+A second reading of the plan added S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Between en_bias and en_drive the clamps hold GP at VDDO and GN at VSSO while the floating
+       class-AB pair still sees its bias. About 1 V of overdrive drives 0.5 to 1 mA through both
+       clamps, and OUT is driven if a clamp is weaker than about 300 Ohm.
+     - costs margin, breaks high impedance
+     - The class-AB pair has its own gate nodes (FPG, FNG in ishp_classab). Transmission gates join
+       them to VFP and VFN only while DRV is high, and they are pulled to VDD and VSS otherwise.
+     - wake rows wake_disabled_excursion and wake_disabled_supply, sequence rows sequence_excursion
+       and sequence_supply
+   * - R2
+     - A power-down switch that blocks IBIAS leaves the 10 uA bench source without a path, so the
+       operating point puts the pin near 1e7 V or forward-biases a well. function and wake cannot start.
+     - blocks function, wake
+     - In power-down an NMOS switch (XMSW in ishp_bias) shorts IBIAS to VSS across the reference diode.
+     - function and wake start from power-down at every corner; row ibias_powerdown holds the pin
+       voltage in power-down
+   * - R3
+     - With 40 and 80 cycles, a 50 MHz clock gives 0.8 us and 1.6 us, and at ss_hot OUT is still
+       settling when ready rises.
+     - ready wrong at a legal clock
+     - Counts are sized for 50 MHz. en_drive follows synchronised BIAS_OK by 100 cycles and ready
+       follows en_drive by 400 (see S1).
+     - wake row wake_ready (ready minus settled time at 20 MHz), row wake_ready_fast_clock at 50 MHz
+   * - R4
+     - EN falls and the clock stops within two cycles. The synchroniser never sees the fall, so the
+       buffer keeps its current and drives the pin.
+     - serious in use
+     - EN low clears en_bias, en_drive and ready through the asynchronous clear of ishp_ctrl, without
+       the clock. The clamps act whenever DRV is low.
+     - sequence case 4 (clock stopped, then EN falls) in sequence_excursion and sequence_supply
+   * - R5
+     - VDD without VDDD leaves each level-shifter latch random. VDDD first with EN high raises ready
+       without VDD. IBIAS 3 us late releases an unbiased output.
+     - serious in use
+     - ishp_lvlshift forces Y low without VDDD. ishp_bias gives BG and BIAS_OK, both low without VDD
+       or without the reference. DRV = ED and BG, and ishp_ctrl counts from BIAS_OK and drops ready
+       when it falls.
+     - sequence cases 0 to 3 in sequence_excursion and sequence_supply, row shifter_without_vddd
+   * - R6
+     - At sf, -40 C, VDD 3.6 V and VDDD 1.08 V, a level shifter sized at ss_cold never flips, so EN
+       never reaches the core.
+     - blocks function, wake
+     - Sign-off corner sf_cold. Long-L series PMOS limit the latch pull-ups in ishp_lvlshift.
+     - every row at sf_cold, rows shifter_delay_rise and shifter_delay_fall
+   * - R7
+     - With one 1 kOhm Rz below 1/gm of each output device, the zero stays in the right half-plane
+       and the phase margin falls to about 54 deg at ff_cold.
+     - blocks phase_margin
+     - GBW of 2 MHz with two 5 pF Miller capacitors. Each branch has its own 3.4 kOhm rppd, above 1/gm
+       of its device at Iq minus 30%.
+     - loop, six cases at every corner
+   * - R8
+     - With 15 uA sinks and 10 uA tails a fully steered pair cuts off one cascode, and the slew rate
+       drops to 1.1 V/us on one pair at ss_cold.
+     - costs margin on settling
+     - Summing sinks of 20 uA, so each branch carries 15 uA and still conducts at full steer. The
+       floating devices are 1.5 times as wide as their replicas.
+     - step rise and fall at every corner
+   * - R9
+     - 58 dB and 20 dB give 78 dB, not 80 dB, and at ss_hot the total is about 73 dB against the
+       70 dB row.
+     - costs margin on dc_gain
+     - First stage with L of 1 um or more in the summing cascodes and 4 um or more in the mirrors and
+       sinks.
+     - gain at every corner
+   * - R10
+     - Replicas sit at Vds = Vgs and the output devices at VDD/2, so drain-induced barrier lowering
+       moves Iq with supply, to about 0.84 of typical at ss_cold.
+     - costs margin on iq_output
+     - Output, floating and replica devices share L = 1 um.
+     - iq at every corner, stretch row iq_output_tight
+   * - R11
+     - At ss_cold a step from 0.85 to 1.85 V spends each end on one pair. A one-pole model with the
+       mid-supply pole settles 36% short, and one with a single-pair pole 26% long.
+     - blocks the model rows
+     - The model's GBW is to follow the input common mode, from loop runs at the three input levels,
+       with separate rising and falling slew.
+     - model rows, not built yet (listed in signoff/pending)
+   * - S1
+     - At 50 MHz and 2.7 V, a 30 pF load starting at the opposite rail (IN = 2.5 V) needs 4 to
+       4.75 us after en_drive, but ready rose 200 cycles (4 us) after it. The wake case at 20 MHz
+       into 10 kOhm starts only 0.5 V from its target, so it could not show this.
+     - ready wrong at a legal clock
+     - ready follows en_drive by 400 cycles (8 us at 50 MHz).
+     - row wake_ready_fast_clock: wake at 50 MHz into 30 pF alone, from 0 V to VDD-0.2 V and from VDD
+       to 0.2 V, at every corner
