@@ -7,11 +7,14 @@ PYTHON ?= python3
 
 LEAVES := ishp_bias ishp_input ishp_classab ishp_output ishp_lvlshift
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-BENCHES := function iq step loop gain linearity offset supply wake psrr sequence
+BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift
 
-.PHONY: all netlists ctrl test unit signoff pending clean $(BENCHES)
+.PHONY: all setup netlists ctrl test unit signoff pending clean $(BENCHES)
 
 all: netlists ctrl
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -35,7 +38,7 @@ $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: unit signoff pending
+test: unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
