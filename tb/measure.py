@@ -1,5 +1,3 @@
-"""Waveform measurements for the ishpinbuffer testbenches."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Figures of the ishpinbuffer testbenches, read from the files that each deck writes."""
-
 import os
 import sys
 
@@ -56,8 +54,8 @@ def offset(folder):
 def loop(folder):
     voltage_run = m.read_table(os.path.join(folder, "loop_v.txt"))
     current_run = m.read_table(os.path.join(folder, "loop_i.txt"))
-    frequency = np.real(voltage_run["frequency"])
-    if not np.array_equal(frequency, np.real(current_run["frequency"])):
+    frequency = np.real(m.column(voltage_run, "frequency"))
+    if not np.array_equal(frequency, np.real(m.column(current_run, "frequency"))):
         raise m.MeasurementError("the two loop runs have different frequencies")
     gain = m.tian_loop_gain(m.column(voltage_run, "v(fb)"), m.column(voltage_run, "i(vprobe)"),
                             m.column(current_run, "v(fb)"), m.column(current_run, "i(vprobe)"))
@@ -79,7 +77,7 @@ def linearity(folder):
 
 def psrr(folder):
     data = m.read_table(os.path.join(folder, "psrr.txt"))
-    frequency = np.real(data["frequency"])
+    frequency = np.real(m.column(data, "frequency"))
     show("psrr_1k_db", -m.gain_db(m.at_frequency(frequency, m.column(data, "v(out)"), 1e3)))
 
 

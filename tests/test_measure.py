@@ -166,18 +166,20 @@ def test_tian_matches_loaded_loop_gain():
     assert np.allclose(m.tian_loop_gain(*probe_runs(frequency, forward, zi, zo)), expected, rtol=1e-9)
 
 
+def two_pole_margin(dc_gain, first_pole, second_pole):
+    low, high = first_pole, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        value = dc_gain / (math.hypot(1, middle / first_pole) * math.hypot(1, middle / second_pole))
+        low, high = (middle, high) if value > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / first_pole) + math.atan(low / second_pole))
+
+
 @pytest.mark.parametrize("second_pole", [1e6, 3e6])
 def test_phase_margin_two_poles(second_pole):
     frequency = np.logspace(0, 9, 2001)
     gain = -two_pole(frequency, 1e4, 100, second_pole)
-    # Unity crossing of the analytic loop, found by bisection
-    low, high = 1e3, 1e8
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        value = 1e4 / (math.hypot(1, middle / 100) * math.hypot(1, middle / second_pole))
-        low, high = (middle, high) if value > 1 else (low, middle)
-    expected = 180 - math.degrees(math.atan(low / 100) + math.atan(low / second_pole))
-    assert m.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.2)
+    assert m.phase_margin(frequency, gain) == pytest.approx(two_pole_margin(1e4, 100, second_pole), abs=0.2)
 
 
 def test_phase_margin_three_poles_below_zero():

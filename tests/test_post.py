@@ -10,7 +10,7 @@ TB = os.path.join(os.path.dirname(__file__), "..", "tb")
 sys.path.insert(0, TB)
 
 import post  # noqa: E402
-from test_measure import exponential_step, probe_runs, two_pole, write_table  # noqa: E402
+from test_measure import exponential_step, probe_runs, two_pole, two_pole_margin, write_table  # noqa: E402
 
 
 def figures(capsys):
@@ -63,8 +63,7 @@ def test_loop_from_probe_files(tmp_path, capsys):
         write_table(tmp_path / name, ["frequency", "v(fb)", "v(fb)", "i(vprobe)", "i(vprobe)"],
                     [frequency, node.real, node.imag, current.real, current.imag])
     post.loop(str(tmp_path))
-    unity = 1e6 * 0.95  # two-pole loop of 1 MHz GBW: unity slightly below the GBW
-    assert 60 < figures(capsys)["pm_deg"] < 180 - math.degrees(math.atan(unity / 3e6)) + 2
+    assert figures(capsys)["pm_deg"] == pytest.approx(two_pole_margin(1e4, 100, 3e6), abs=0.5)
 
 
 def test_gain_differential(tmp_path, capsys):
