@@ -52,7 +52,8 @@ A second reading of the plan added S1.
      - ishp_lvlshift forces Y low without VDDD. ishp_bias gives BG and BIAS_OK, both low without VDD
        or without the reference. DRV = ED and BG, and ishp_ctrl counts from BIAS_OK and drops ready
        when it falls.
-     - sequence cases 0 to 3 in sequence_excursion and sequence_supply, row shifter_without_vddd
+     - sequence cases 0 to 3 in sequence_excursion, sequence_supply and sequence_ready (READY low
+       while VDD is missing), row shifter_without_vddd
    * - R6
      - At sf, -40 C, VDD 3.6 V and VDDD 1.08 V, a level shifter sized at ss_cold never flips, so EN
        never reaches the core.

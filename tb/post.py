@@ -131,6 +131,7 @@ def sequence(folder):
     excursion = np.abs(m.column(data, "v(out)") - m.column(data, "v(mid)"))[held]
     show("out_excursion_off_mv", 1e3 * np.max(excursion))
     show("vddo_peak_off_ua", 1e6 * np.max(np.abs(m.column(data, "i(vddo)")[held])))
+    show("ready_unpowered_mv", 1e3 * np.max(m.column(data, "v(ready)")[~powered]))
 
 
 def lvlshift(folder):

@@ -42,10 +42,10 @@ cload OUT 0 30p
 .csparam t_end={t_end}
 
 .control
-save v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd)
+save v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready)
 tran 2n $&t_end 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata sequence.txt v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd)
+wrdata sequence.txt v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready)
 .endc
 .end

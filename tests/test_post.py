@@ -103,12 +103,15 @@ def test_sequence_leaves_out_load_settling(tmp_path, capsys, supply):
     out = 1.65 + np.where(drive > 0, 0.5, 0.0) + np.where((t > 10e-6) & (t < 11e-6), 0.3, 0.0)
     out = out + np.where(t > 14e-6, 0.02, 0.0)
     supply_current = np.where(np.abs(t - 3e-6) < 0.1e-6, -30e-6, -5e-6)
-    write_table(tmp_path / "sequence.txt", ["time", "v(out)", "v(mid)", "i(vddo)", "v(xdut.xcore.drv)", "v(vdd)"],
-                [t, out, 1.65 * np.ones_like(t), supply_current, drive, 3.3 * np.ones_like(t)])
+    supply = np.clip(t / 1e-6, 0, 1) * 3.3
+    ready = np.where((t > 0.5e-6) & (t < 0.6e-6), 0.4, np.where(t > 8e-6, 1.2, 0.0))
+    write_table(tmp_path / "sequence.txt", ["time", "v(out)", "v(mid)", "i(vddo)", "v(xdut.xcore.drv)", "v(vdd)", "v(ready)"],
+                [t, out, supply / 2, supply_current, drive, supply, ready])
     post.sequence(str(tmp_path))
     found = figures(capsys)
     assert found["out_excursion_off_mv"] == pytest.approx(20.0)
     assert found["vddo_peak_off_ua"] == pytest.approx(30.0)
+    assert found["ready_unpowered_mv"] == pytest.approx(400.0)
 
 
 def test_cli_fails_on_unknown_bench_and_missing_data(tmp_path):
