@@ -102,3 +102,66 @@ A second reading of the plan added S1.
      - ready follows en_drive by 400 cycles (8 us at 50 MHz).
      - row wake_ready_fast_clock: wake at 50 MHz into 30 pF alone, from 0 V to VDD-0.2 V and from VDD
        to 0.2 V, at every corner
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every binding row on the schematic. Its netlists, decks and a few waveforms were then
+read in the same way, and the findings below were fixed in the circuit before the core was drawn.
+Figures come from `signoff run signoff/ishpinbuffer.toml` on the schematic, and the before and after
+figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7` (and 3.6) and the psrr bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The enable pin powers the buffer down, but no bench measured what it then draws, so a device
+       left on in power-down would pass every row.
+     - hides a datasheet figure
+     - Bench powerdown: VDD, VDDO and VDDD current with EN low and the 10 uA reference connected,
+       from the end of a transient. The reference's own current returns to VSS through XMSW and is not
+       counted. Worst 0.42 uA at sf_cold.
+     - row powerdown_supply (at most 1 uA) at every corner
+   * - R13
+     - In power-down the folded-cascode nodes, the class-AB stacks, NR and NBN had no DC path, and
+       every run needed rshunt=1e12, which would also hide such nodes in an extracted netlist.
+     - costs robustness
+     - Minimum switches on EB and EBB give every such node a rail. SN is pulled to VDD and SP to VSS,
+       which holds both input pairs off at any input level with no current path. NR is tied to DRV
+       while ED is low. The shunt is gone from the simulation options. The VDDD-side nodes a_inv and
+       a_buf sit between devices whose terminals are all at 0 V while VDDD is absent, so they need no
+       switch.
+     - operating point of every bench at every corner without the shunt (one loop case, ss_cold,
+       30 pF alone, input at VDD-0.2 V, converges only by ngspice's transient operating point, as it
+       did with the shunt)
+   * - R14
+     - The reference mirrors XMB1 to XMB3 and XMP4 to XMP6 were plain, with drains volts apart from
+       their diodes.
+     - departs from the specification
+     - Self-biased cascoded mirrors with no new branch. A 20 kOhm rppd in each input branch (XRBN in
+       the IBIAS branch, XRBP in the VBPT branch) lifts the cascode gate 0.2 V above the mirror gate,
+       so each mirror device sits at about 0.25 V. Every cascode gate comes from the forced input
+       current, never from a branch that it cascodes. The IBIAS pin sits at 1.17 V at ss_cold. Iq at
+       tt moves from 57.5 and 62.2 uA (2.7 and 3.6 V) to 57.6 and 61.7 uA. PSRR at 1 kHz stays at
+       66.6 dB at ss_hot, because it is set by the signal path, not by the bias mirrors.
+     - iq, psrr and wake (restart from power-down) at every corner
+   * - R16
+     - Iq rests on the matching of the replica stacks against the output and floating devices, but only
+       the offset had a mismatch run.
+     - unshown
+     - 40-sample fixed-seed mismatch run of the iq bench at tt: 56.6 to 65.3 uA.
+     - row iq_mismatch (every sample within 42 to 78 uA)
+   * - R17
+     - XMN and XMCN had their bulk on VSSO over one p-substrate, and the loop's PMOS sat on five bulk
+       nets, so they could not share one well.
+     - blocks LVS and the matching asked
+     - Every NMOS bulk is VSS. The loop's PMOS (XMRP, XMRAP, XMFP, XMAP) share one n-well on VDD, and
+       the body effect stays matched across the loop because XMRAP and XMAP both sit one Vsg below VDD.
+       XMP keeps its own well on VDDO beside them, in the same orientation.
+     - LVS of the drawn core (listed in signoff/pending until it runs)

@@ -34,14 +34,21 @@ def step(folder):
     show("t_settle_fall_us", 1e6 * m.settle_time(t, out, fall, t[-1], SETTLE_TOLERANCE))
 
 
+def supply_draw(data, names):
+    t = m.column(data, "time")
+    return [-m.mean_over(t, m.column(data, name), t[-1] - 2e-6, t[-1]) for name in names]
+
+
 def quiescent(folder):
     data = m.read_table(os.path.join(folder, "quiescent.txt"))
-    t = m.column(data, "time")
-    start, stop = t[-1] - 2e-6, t[-1]
-    output = -m.mean_over(t, m.column(data, "i(vddo)"), start, stop)
-    total = output + sum(-m.mean_over(t, m.column(data, name), start, stop) for name in ("i(vdd)", "i(vddd)"))
+    output, core, logic = supply_draw(data, ("i(vddo)", "i(vdd)", "i(vddd)"))
     show("iq_out_ua", 1e6 * output)
-    show("idd_ua", 1e6 * total)
+    show("idd_ua", 1e6 * (output + core + logic))
+
+
+def powerdown(folder):
+    data = m.read_table(os.path.join(folder, "powerdown.txt"))
+    show("idd_off_ua", 1e6 * sum(supply_draw(data, ("i(vdd)", "i(vddo)", "i(vddd)"))))
 
 
 def offset(folder):
@@ -162,7 +169,7 @@ def lvlshift(folder):
     show("y_novddd_mv", 1e3 * np.max(out[t > lost + 1e-6]))
 
 
-BENCHES = {"step": step, "quiescent": quiescent, "offset": offset, "loop": loop, "gain": gain,
+BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "offset": offset, "loop": loop, "gain": gain,
            "linearity": linearity, "psrr": psrr, "wake": wake,
            "function": function, "sequence": sequence,
            "lvlshift": lvlshift}

@@ -48,6 +48,22 @@ def test_quiescent_signs_and_sum(tmp_path, capsys):
     assert found["idd_ua"] == pytest.approx(161.0)
 
 
+def test_powerdown_sums_every_supply_at_the_end(tmp_path, capsys):
+    t = np.linspace(0, 8e-6, 81)
+    start = np.where(t < 1e-6, -150e-6, 0.0)
+    write_table(tmp_path / "powerdown.txt", ["time", "i(vdd)", "i(vddo)", "i(vddd)"],
+                [t, start - 0.3e-6, start - 0.05e-6, -0.2e-6 * np.ones_like(t)])
+    post.powerdown(str(tmp_path))
+    assert figures(capsys)["idd_off_ua"] == pytest.approx(0.55)
+
+
+def test_powerdown_needs_every_supply(tmp_path):
+    t = np.linspace(0, 8e-6, 81)
+    write_table(tmp_path / "powerdown.txt", ["time", "i(vdd)", "i(vddo)"], [t, -0.3e-6 * np.ones_like(t), -0.1e-6 * np.ones_like(t)])
+    with pytest.raises(post.m.MeasurementError):
+        post.powerdown(str(tmp_path))
+
+
 @pytest.mark.parametrize("offset", [2e-3, -1e-3])
 def test_offset_sign(tmp_path, capsys, offset):
     t = np.linspace(0, 10e-6, 101)

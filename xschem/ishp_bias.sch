@@ -20,8 +20,8 @@ C {opin.sym} -400 480 0 0 {name=p13 lab=BG}
 C {opin.sym} -400 520 0 0 {name=p14 lab=BIAS_OK}
 T {REFERENCE} -40 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=8u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 -30 0 1 {name=l16 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=NMIR}
+C {lab_pin.sym} 20 -30 0 1 {name=l16 sig_type=std_logic lab=NC0}
 C {lab_pin.sym} 20 30 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {10 uA reference diode, L as every NMOS source} 150 -10 0 0 0.2 0.2 {}
@@ -33,20 +33,20 @@ C {lab_pin.sym} 20 160 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {gives the bench source a path in power-down} 150 150 0 0 0.2 0.2 {}
 T {NMOS MIRRORS} 660 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MB1 l=8u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 0 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 720 -30 0 1 {name=l24 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 680 0 0 0 {name=l23 sig_type=std_logic lab=NMIR}
+C {lab_pin.sym} 720 -30 0 1 {name=l24 sig_type=std_logic lab=NC1}
 C {lab_pin.sym} 720 30 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {10 uA into the PMOS master diode} 850 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 160 0 0 {name=MB2 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 160 0 0 {name=l27 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 720 130 0 1 {name=l28 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 680 160 0 0 {name=l27 sig_type=std_logic lab=NMIR}
+C {lab_pin.sym} 720 130 0 1 {name=l28 sig_type=std_logic lab=NC2}
 C {lab_pin.sym} 720 190 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 160 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {5 uA into the PMOS cascode diode} 850 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 320 0 0 {name=MB3 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 320 0 0 {name=l31 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 720 290 0 1 {name=l32 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 680 320 0 0 {name=l31 sig_type=std_logic lab=NMIR}
+C {lab_pin.sym} 720 290 0 1 {name=l32 sig_type=std_logic lab=NC3}
 C {lab_pin.sym} 720 350 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {5 uA into the class-AB source diode} 850 310 0 0 0.2 0.2 {}
@@ -54,7 +54,7 @@ T {PMOS DIODES} 1360 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MP1 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l35 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1420 -30 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 30 0 1 {name=l37 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 1420 30 0 1 {name=l37 sig_type=std_logic lab=PC1}
 C {lab_pin.sym} 1420 0 0 1 {name=l38 sig_type=std_logic lab=VDD}
 T {master and tail diode, 0.25 uA/um as the P tail} 1550 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 160 0 0 {name=MP2 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -73,19 +73,19 @@ T {PMOS SOURCES} 2060 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MP4 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l47 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 2120 -30 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 30 0 1 {name=l49 sig_type=std_logic lab=VBNT}
+C {lab_pin.sym} 2120 30 0 1 {name=l49 sig_type=std_logic lab=PC4}
 C {lab_pin.sym} 2120 0 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {5 uA into the tail diode} 2250 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 160 0 0 {name=MP5 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 160 0 0 {name=l51 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 2120 130 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 190 0 1 {name=l53 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2120 190 0 1 {name=l53 sig_type=std_logic lab=PC5}
 C {lab_pin.sym} 2120 160 0 1 {name=l54 sig_type=std_logic lab=VDD}
 T {5 uA into the cascoded sink reference} 2250 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 320 0 0 {name=MP6 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 320 0 0 {name=l55 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 2120 290 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 350 0 1 {name=l57 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2120 350 0 1 {name=l57 sig_type=std_logic lab=PC6}
 C {lab_pin.sym} 2120 320 0 1 {name=l58 sig_type=std_logic lab=VDD}
 T {5 uA into the NMOS cascode diode} 2250 310 0 0 0.2 0.2 {}
 T {NMOS REFERENCES} 2760 -80 0 0 0.4 0.4 {}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 4220 30 0 1 {name=l101 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 4220 0 0 1 {name=l102 sig_type=std_logic lab=VDD}
 T {0.5 to 1.8 uA over corners, trips at 2 to 7 uA of IBIAS} 4350 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 160 0 0 {name=MCN l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4180 160 0 0 {name=l103 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4180 160 0 0 {name=l103 sig_type=std_logic lab=NMIR}
 C {lab_pin.sym} 4220 130 0 1 {name=l104 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 4220 190 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4220 160 0 1 {name=l106 sig_type=std_logic lab=VSS}
@@ -187,3 +187,104 @@ C {lab_pin.sym} 4220 770 0 1 {name=l120 sig_type=std_logic lab=BIAS_OK}
 C {lab_pin.sym} 4220 830 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4220 800 0 1 {name=l122 sig_type=std_logic lab=VSS}
 T {weak pull-down, 0.1 uA from VDDD} 4350 790 0 0 0.2 0.2 {}
+T {NMOS CASCODES} 4860 -80 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 4900 0 0 0 {name=RBN w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4900 -30 0 1 {name=l123 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4900 30 0 1 {name=l124 sig_type=std_logic lab=NMIR}
+T {20 kOhm, puts 0.2 V across each NMOS mirror device} 5050 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 160 0 0 {name=MB0C l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 160 0 0 {name=l125 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4920 130 0 1 {name=l126 sig_type=std_logic lab=NMIR}
+C {lab_pin.sym} 4920 190 0 1 {name=l127 sig_type=std_logic lab=NC0}
+C {lab_pin.sym} 4920 160 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {same density as XMB0} 5050 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 320 0 0 {name=MB1C l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 320 0 0 {name=l129 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4920 290 0 1 {name=l130 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} 4920 350 0 1 {name=l131 sig_type=std_logic lab=NC1}
+C {lab_pin.sym} 4920 320 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {same density as XMB0} 5050 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 480 0 0 {name=MB2C l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 480 0 0 {name=l133 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4920 450 0 1 {name=l134 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 4920 510 0 1 {name=l135 sig_type=std_logic lab=NC2}
+C {lab_pin.sym} 4920 480 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {same density as XMB0} 5050 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 640 0 0 {name=MB3C l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 640 0 0 {name=l137 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4920 610 0 1 {name=l138 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 4920 670 0 1 {name=l139 sig_type=std_logic lab=NC3}
+C {lab_pin.sym} 4920 640 0 1 {name=l140 sig_type=std_logic lab=VSS}
+T {same density as XMB0} 5050 630 0 0 0.2 0.2 {}
+T {PMOS CASCODES} 5560 -80 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=RBP w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5600 -30 0 1 {name=l141 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 5600 30 0 1 {name=l142 sig_type=std_logic lab=PCAS}
+T {20 kOhm, puts 0.2 V across each PMOS mirror device} 5750 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 160 0 0 {name=MP1C l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 160 0 0 {name=l143 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} 5620 130 0 1 {name=l144 sig_type=std_logic lab=PC1}
+C {lab_pin.sym} 5620 190 0 1 {name=l145 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 5620 160 0 1 {name=l146 sig_type=std_logic lab=VDD}
+T {same density as XMP1} 5750 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 320 0 0 {name=MP4C l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 320 0 0 {name=l147 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} 5620 290 0 1 {name=l148 sig_type=std_logic lab=PC4}
+C {lab_pin.sym} 5620 350 0 1 {name=l149 sig_type=std_logic lab=VBNT}
+C {lab_pin.sym} 5620 320 0 1 {name=l150 sig_type=std_logic lab=VDD}
+T {same density as XMP1} 5750 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 480 0 0 {name=MP5C l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 480 0 0 {name=l151 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} 5620 450 0 1 {name=l152 sig_type=std_logic lab=PC5}
+C {lab_pin.sym} 5620 510 0 1 {name=l153 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5620 480 0 1 {name=l154 sig_type=std_logic lab=VDD}
+T {same density as XMP1} 5750 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 640 0 0 {name=MP6C l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 640 0 0 {name=l155 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} 5620 610 0 1 {name=l156 sig_type=std_logic lab=PC6}
+C {lab_pin.sym} 5620 670 0 1 {name=l157 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 5620 640 0 1 {name=l158 sig_type=std_logic lab=VDD}
+T {same density as XMP1} 5750 630 0 0 0.2 0.2 {}
+T {POWER-DOWN OF CASCODES} 6260 -80 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 0 0 0 {name=MND4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6280 0 0 0 {name=l159 sig_type=std_logic lab=EBB}
+C {lab_pin.sym} 6320 -30 0 1 {name=l160 sig_type=std_logic lab=NC1}
+C {lab_pin.sym} 6320 30 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6320 0 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {minimum switch} 6450 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 160 0 0 {name=MND5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6280 160 0 0 {name=l163 sig_type=std_logic lab=EBB}
+C {lab_pin.sym} 6320 130 0 1 {name=l164 sig_type=std_logic lab=NC2}
+C {lab_pin.sym} 6320 190 0 1 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6320 160 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {minimum switch} 6450 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 320 0 0 {name=MND6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6280 320 0 0 {name=l167 sig_type=std_logic lab=EBB}
+C {lab_pin.sym} 6320 290 0 1 {name=l168 sig_type=std_logic lab=NC3}
+C {lab_pin.sym} 6320 350 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6320 320 0 1 {name=l170 sig_type=std_logic lab=VSS}
+T {minimum switch} 6450 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 480 0 0 {name=MND7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6280 480 0 0 {name=l171 sig_type=std_logic lab=EBB}
+C {lab_pin.sym} 6320 450 0 1 {name=l172 sig_type=std_logic lab=NBN}
+C {lab_pin.sym} 6320 510 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6320 480 0 1 {name=l174 sig_type=std_logic lab=VSS}
+T {minimum switch} 6450 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6300 640 0 0 {name=MPD4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6280 640 0 0 {name=l175 sig_type=std_logic lab=EB}
+C {lab_pin.sym} 6320 610 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6320 670 0 1 {name=l177 sig_type=std_logic lab=PC4}
+C {lab_pin.sym} 6320 640 0 1 {name=l178 sig_type=std_logic lab=VDD}
+T {minimum switch} 6450 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6300 800 0 0 {name=MPD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6280 800 0 0 {name=l179 sig_type=std_logic lab=EB}
+C {lab_pin.sym} 6320 770 0 1 {name=l180 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6320 830 0 1 {name=l181 sig_type=std_logic lab=PC5}
+C {lab_pin.sym} 6320 800 0 1 {name=l182 sig_type=std_logic lab=VDD}
+T {minimum switch} 6450 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6300 960 0 0 {name=MPD6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6280 960 0 0 {name=l183 sig_type=std_logic lab=EB}
+C {lab_pin.sym} 6320 930 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6320 990 0 1 {name=l185 sig_type=std_logic lab=PC6}
+C {lab_pin.sym} 6320 960 0 1 {name=l186 sig_type=std_logic lab=VDD}
+T {minimum switch} 6450 950 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MN l=1u w=30u ng=4 m=1 model=sg13
 C {lab_pin.sym} -20 160 0 0 {name=l17 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 190 0 1 {name=l19 sig_type=std_logic lab=VSSO}
-C {lab_pin.sym} 20 160 0 1 {name=l20 sig_type=std_logic lab=VSSO}
+C {lab_pin.sym} 20 160 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {60 uA at gm/Id 9, 12 times XMRN} 150 150 0 0 0.2 0.2 {}
 T {MILLER BRANCHES} 660 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RZP w=1e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -57,7 +57,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1400 160 0 0 {name=MCN l=0.5u w=1u ng=1 m=1 model
 C {lab_pin.sym} 1380 160 0 0 {name=l33 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 1420 130 0 1 {name=l34 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1420 190 0 1 {name=l35 sig_type=std_logic lab=VSSO}
-C {lab_pin.sym} 1420 160 0 1 {name=l36 sig_type=std_logic lab=VSSO}
+C {lab_pin.sym} 1420 160 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {holds GN at VSSO while disabled} 1550 150 0 0 0.2 0.2 {}
 T {DRIVE ENABLE} 2060 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MGP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -108,3 +108,9 @@ C {lab_pin.sym} 2120 1090 0 1 {name=l66 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 2120 1150 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1120 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {drives the clamp and switch gates} 2250 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1280 0 0 {name=MR5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 1280 0 0 {name=l69 sig_type=std_logic lab=EDB}
+C {lab_pin.sym} 2120 1250 0 1 {name=l70 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2120 1310 0 1 {name=l71 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 2120 1280 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {holds the NOR's inner node while ED is low} 2250 1270 0 0 0.2 0.2 {}

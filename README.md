@@ -30,21 +30,21 @@ model rows are not measured because the model does not exist yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output-stage quiescent current | 42 to 78 uA | 53.2 to 60.6 uA | ss_cold, tt | schematic |
-| 1 V step settling to 1 mV, rising | 3 us | 1.36 us | ss_hot | schematic |
-| 1 V step settling to 1 mV, falling | 3 us | 1.17 us | ss_hot | schematic |
+| Output-stage quiescent current | 42 to 78 uA | 53.5 to 60.4 uA | ss_cold, tt | schematic |
+| 1 V step settling to 1 mV, rising | 3 us | 1.35 us | ss_hot | schematic |
+| 1 V step settling to 1 mV, falling | 3 us | 1.24 us | ss_hot | schematic |
 | Phase margin, three inputs, two loads | 55 deg | 71.5 deg | ff_cold, 30 pF alone, VDD/2 | schematic |
-| Open-loop DC gain into 10 kOhm | 70 dB | 85.3 dB | ss_hot | schematic |
-| Deviation from unity gain | 8 mV | 0.19 mV | ss_hot | schematic |
-| Input offset sigma, 40 samples | 3 mV | 1.25 mV | tt | schematic |
-| Supply current, 3.3 V, 27 C | 360 uA | 158.5 uA | tt | schematic |
-| Tracking error, whole IP through its sequence | 10 mV | 0.23 mV | ss_hot | schematic |
-| Wake from EN rising, 20 MHz clock | 10 us | 6.35 us | ss_hot | schematic |
-| Quiescent current within 15% (stretch) | 51 to 69 uA | 53.2 uA | ss_cold | schematic |
-| PSRR at 1 kHz (stretch) | 60 dB | 66.7 dB | ss_hot | schematic |
+| Open-loop DC gain into 10 kOhm | 70 dB | 84.2 dB | ss_hot | schematic |
+| Deviation from unity gain | 8 mV | 0.20 mV | ss_hot | schematic |
+| Input offset sigma, 40 samples | 3 mV | 1.37 mV | tt | schematic |
+| Supply current, 3.3 V, 27 C | 360 uA | 157.0 uA | tt | schematic |
+| Tracking error, whole IP through its sequence | 10 mV | 0.25 mV | ss_hot | schematic |
+| Wake from EN rising, 20 MHz clock | 10 us | 6.34 us | ss_hot | schematic |
+| Quiescent current within 15% (stretch) | 51 to 69 uA | 53.5 uA | ss_cold | schematic |
+| PSRR at 1 kHz (stretch) | 60 dB | 66.6 dB | ss_hot | schematic |
 
 The project's own rows (sequences while disabled, ready after settling at 20 and 50 MHz, the level
-shifter) are listed in signoff/ishpinbuffer.toml and were met in the same run. What is not built yet, and
+shifter, power-down current, Iq over 40 mismatch samples) are listed in signoff/ishpinbuffer.toml and were met in the same run. What is not built yet, and
 every unmet figure, is in signoff/pending, which the test command prints.
 
 ## Ports of ishp_core
@@ -97,8 +97,9 @@ $PDK_ROOT, GNU make, and Python 3 with NumPy and pytest.
 
 ## Notes
 
-- Every simulation runs with `rshunt=1e12`. In power-down the folded cascode and the class-AB stacks
-  leave nodes with no DC path, and without a shunt the operating point failed at ff_cold and sf_cold.
-  At 3.6 V the shunt carries under 4 pA per node.
+- In power-down every node of the bias, the folded cascode and the class-AB control is held at a rail
+  by a minimum switch, so the operating point needs no simulator shunt. The IP then draws at most
+  0.42 uA from VDD, VDDO and VDDD (powerdown bench, schematic, sf_cold). The 10 uA reference is shorted
+  to VSS while disabled, and should be switched off by its owner while the buffer is.
 - The real-number model, the logic bench and flow, the layout of ishp_core and the planted faults are
   not built yet. They stand in signoff/pending.

@@ -17,3 +17,9 @@ leakage only, and at -40 C the solver found none.
 Every simulation runs with `rshunt=1e12` in the [spice] options of signoff/ishpinbuffer.toml, which
 stands in for that leakage. At 3.6 V it carries under 4 pA per node, far below any current that a figure
 depends on. With it, the next whole run found every operating point at all five corners.
+
+## Later fix
+
+The shunt hid floating nodes, and it would also have hidden them in an extracted netlist. Minimum switches
+on EB and EBB now give each of these nodes a rail in power-down, and the shunt has been removed from the
+simulation options. The whole configuration then found every operating point at all five corners.
