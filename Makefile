@@ -9,7 +9,7 @@ LEAVES := ishp_bias ishp_input ishp_classab ishp_output ishp_lvlshift
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift
 
-.PHONY: all setup netlists ctrl test unit signoff pending clean $(BENCHES)
+.PHONY: all setup netlists ctrl test unit signoff pending crossings clean $(BENCHES)
 
 all: netlists ctrl
 
@@ -36,6 +36,10 @@ $(BUILD)/ctrl/ishp_ctrl.vvp: $(CTRL_SOURCES)
 # ONE BENCH AT ONE CORNER
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CROSSINGS, ONCE AND OUTSIDE CI
+crossings: all
+	$(PYTHON) tb/crossings.py
 
 # TESTS AND SIGN-OFF
 test: unit pending signoff
