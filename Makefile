@@ -7,11 +7,13 @@ PYTHON ?= python3
 
 LEAVES := ishp_bias ishp_input ishp_classab ishp_output ishp_lvlshift
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+DRAWN := ishp_core ishp_lvlshift
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift
 
-.PHONY: all setup netlists ctrl test unit signoff pending crossings clean $(BENCHES)
+.PHONY: all setup netlists layout lvs ctrl test unit signoff pending crossings clean $(BENCHES)
 
-all: netlists ctrl
+all: netlists layout lvs ctrl
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -23,6 +25,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
+
+# LAYOUT
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/ishp_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd cell=$* -r $<
+	@test -s $@
+
+# LVS REFERENCE: THE LEAVES UNDER THE TOP, WITHOUT WIRE LOADS
+lvs: $(BUILD)/lvs/ishp_core.spice
+
+$(BUILD)/lvs/ishp_core.spice: $(NETLISTS) spice/ishp_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # CONTROL LOGIC
 CTRL_SOURCES := rtl/ishp_ctrl.sv tb/ishp_ctrl_cosim.sv

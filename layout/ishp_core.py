@@ -404,9 +404,1246 @@ def draw_ishp_lvlshift(layout):
     return cell
 
 
+# DRAW ISHP_BIAS
+#
+# Rows from the bottom: VSS rail, NMOS mirror, channel T1, NMOS cascodes and small NMOS, inner VSS rail,
+# channel T2, PMOS cascodes beside the two rppd and XMOKD, channel T3, PMOS mirror and small PMOS, VDD
+# rail. Gates and drains drop to the channel below their row. Metal2 runs horizontal in the channels,
+# Metal3 vertical between them and out to the pins.
+
+def draw_ishp_bias(layout):
+    cell = layout.create_cell("ishp_bias")
+
+    # DEVICE SIZES, um
+    N_UNIT, N_MIRROR_L = 5.0, 8.0            # finger of XMB0..XMB3 and XMCN, set by XMCN
+    N_CASCODE_W, N_CASCODE_L = 10.0, 2.0     # one finger of XMB0C..XMB3C
+    P_UNIT, P_MIRROR_L = 10.0, 4.0           # finger of XMP1 and XMP4..XMP6
+    P_CASCODE_W, P_CASCODE_L = 20.0, 1.0     # XMP4C..XMP6C and each half of XMP1C, two fingers
+    XMN4 = (10.0, 8.0)
+    XMN5 = (10.0, 1.0)
+    XMN6 = (10.0, 8.0)
+    XMN7 = (2.0, 6.0)
+    XMOKD = (0.5, 20.0)
+    XMP2 = (3.0, 4.0)
+    XMP3 = (20.0, 4.0)                       # two fingers
+    XMCP = (0.5, 40.0)
+    SWITCH = (1.0, 0.5)                      # XMSW, XMND1..7, XMPD1..6, XMGN, XMGP, XMOK
+    RPPD_W, RPPD_L = 0.5, 38.0
+    DUMMY_L = 2.0                            # row-end dummies, unit finger wide
+
+    # Mirror order, one drain column per pair of unit fingers; XMCN closes the NMOS row alone
+    N_PAIRS = ["XMB1", "XMB0", "XMB2", "XMB3", "XMB0", "XMB1"]
+    P_PAIRS = ["XMP4", "XMP1", "XMP5", "XMP1", "XMP6"]
+
+    edge = 1.2                               # cell side to the first Activ
+    pitch = 0.46                             # Metal2 track pitch
+    space = 0.6                              # Activ to Activ of unrelated devices
+
+    def channel(bottom, count):
+        return [bottom + pitch * k for k in range(count)]
+
+    # ROW HEIGHTS
+    vss_y = 0.3
+    n1_y = vss_y + 1.6 + 0.6
+    t1 = channel(n1_y + N_UNIT + 1.0, 10)
+    n2_y = t1[-1] + 1.25
+    inner_y = n2_y + max(XMN4[0], XMN5[0], XMN6[0], N_CASCODE_W) + 0.5
+    t2 = channel(inner_y + 1.0 + 0.45, 5)
+    p2_y = t2[-1] + 1.25
+    p2_top = p2_y + P_CASCODE_W / 2
+    t3 = channel(p2_top + 0.44 + 0.4, 7)
+    p1_y = t3[-1] + 1.25
+    vdd_y = p1_y + max(P_UNIT, XMP3[0] / 2) + 0.6
+    height = vdd_y + 1.6 + 0.62
+
+    # HELPERS
+    def run(y, terminals=(), columns=()):
+        # Metal1 stubs from (x, start) and Via2 landings at columns, on one Metal2 track
+        xs = []
+        for x, start in terminals:
+            if abs(start - y) > GRID:
+                wire(cell, "Metal1", [(x, start), (x, y)])
+            via(cell, x, y, "Metal1", "Metal2")
+            xs.append(x)
+        for x in columns:
+            via(cell, x, y, "Metal2", "Metal3")
+            xs.append(x)
+        if max(xs) - min(xs) > GRID:
+            # as tall as the via pads, so that close pads leave no notch
+            wire(cell, "Metal2", [(min(xs), y), (max(xs), y)], 0.21)
+
+    def column(x, low, high):
+        wire(cell, "Metal3", [(x, low), (x, high)])
+
+    def down(strip):                         # terminal at the lower end of a strip
+        return strip.center().x, strip.bottom
+
+    def on(x, y):                            # terminal on a wire already drawn through y
+        return x, y
+
+    def gate(mos):
+        return mos.gate.center().x, mos.gate.center().y
+
+    def to_rail(strip, rail):
+        if rail.bottom > strip.top:
+            rect(cell, "Metal1", (strip.left, strip.top, strip.right, rail.bottom + 0.1))
+        else:
+            rect(cell, "Metal1", (strip.left, rail.top - 0.1, strip.right, strip.bottom))
+
+    def after(mos):
+        return mos.active.right + space
+
+    def pair(kind, w, l, x, y):
+        # two single-finger devices abutted on a shared source, drains outside; returns (left, right)
+        left = place_mos(cell, kind, w, l, 1, x, y, mirror=True)
+        right = place_mos(cell, kind, w, l, 1, left.active.right - 0.3, y)
+        return left, right
+
+    def rppd_across(x, y):
+        # rppd turned to run along x, body from (x, y); returns its Metal1 heads, left first
+        device = layout.create_cell("rppd", "SG13_dev", {"w": um(RPPD_W), "l": um(RPPD_L), "b": "0"})
+        turn = pya.DTrans(pya.DTrans.R90)
+        body = turn * pcell_boxes(device, "PolyRes")[0]
+        trans = pya.DTrans(pya.DVector(x - body.left, y - body.bottom)) * turn
+        cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+        return sorted((trans * box for box in pcell_boxes(device, "Metal1")), key=lambda box: box.left)
+
+    # NMOS MIRROR
+    dummy_nl = place_mos(cell, "nmosHV", N_UNIT, DUMMY_L, 1, edge, n1_y)
+    n_fingers = 2 * len(N_PAIRS) + 1
+    mirror_n = place_mos(cell, "nmosHV", N_UNIT * n_fingers, N_MIRROR_L, n_fingers,
+                         dummy_nl.active.right - 0.3, n1_y)
+    # XMCN's drain ends the row, so the right dummy stands on its own Activ
+    dummy_nr = place_mos(cell, "nmosHV", N_UNIT, DUMMY_L, 1, mirror_n.active.right + 0.4, n1_y)
+    n_drain = [strip.center().x for strip in mirror_n.drain]
+    gate_strap(cell, mirror_n, "top", at=mirror_n.fingers[3].center().x)
+
+    # NMOS CASCODES AND SMALL NMOS
+    cascodes_n = []
+    for x in n_drain[:-1]:
+        cascodes_n.append(place_mos(cell, "nmosHV", N_CASCODE_W, N_CASCODE_L, 1, x - 0.15, n2_y))
+        wire(cell, "Metal1", [(x, mirror_n.active.top), (x, n2_y)])
+    xmn4 = place_mos(cell, "nmosHV", *XMN4, 1, edge, n2_y)
+    xmn6 = place_mos(cell, "nmosHV", *XMN6, 1, after(cascodes_n[0]), n2_y)
+    xmn5 = place_mos(cell, "nmosHV", *XMN5, 1, xmn6.active.right - 0.3, n2_y)
+    xmnd3, xmnd1 = pair("nmosHV", *SWITCH, after(cascodes_n[1]), n2_y)
+    xmnd2, xmnd7 = pair("nmosHV", *SWITCH, after(xmnd1), n2_y)
+    xmsw, xmnd4 = pair("nmosHV", *SWITCH, after(xmnd7), n2_y)
+    xmnd5, xmnd6 = pair("nmosHV", *SWITCH, after(cascodes_n[2]), n2_y)
+    xmn7 = place_mos(cell, "nmosHV", *XMN7, 1, after(xmnd6), n2_y)
+    xmgn = place_mos(cell, "nmosHV", *SWITCH, 1, after(cascodes_n[4]), n2_y)
+    xmok = place_mos(cell, "nmosHV", *SWITCH, 1, after(xmgn), n2_y)
+    row_n2 = cascodes_n + [xmn7, xmn4, xmn6, xmn5, xmnd3, xmnd1, xmnd2, xmnd7, xmsw, xmnd4, xmnd5, xmnd6,
+                           xmgn, xmok]
+    for mos in row_n2:
+        gate_strap(cell, mos, "bottom")
+
+    # PMOS MIRROR AND SMALL PMOS
+    dummy_pl = place_mos(cell, "pmosHV", P_UNIT, DUMMY_L, 1, edge, p1_y)
+    p_fingers = 2 * len(P_PAIRS)
+    mirror_p = place_mos(cell, "pmosHV", P_UNIT * p_fingers, P_MIRROR_L, p_fingers,
+                         dummy_pl.active.right - 0.3, p1_y)
+    dummy_pr = place_mos(cell, "pmosHV", P_UNIT, DUMMY_L, 1, mirror_p.active.right - 0.3, p1_y)
+    p_drain = [strip.center().x for strip in mirror_p.drain]
+    gate_strap(cell, mirror_p, "bottom")
+    xmpd1, xmpd2 = pair("pmosHV", *SWITCH, after(dummy_pr), p1_y)
+    xmpd3, xmpd4 = pair("pmosHV", *SWITCH, after(xmpd2), p1_y)
+    xmpd5, xmpd6 = pair("pmosHV", *SWITCH, after(xmpd4), p1_y)
+    xmgp = place_mos(cell, "pmosHV", *SWITCH, 1, after(xmpd6), p1_y)
+    xmp2 = place_mos(cell, "pmosHV", *XMP2, 1, after(xmgp), p1_y)
+    xmp3 = place_mos(cell, "pmosHV", *XMP3, 2, after(xmp2), p1_y)
+    xmcp = place_mos(cell, "pmosHV", *XMCP, 1, after(xmp3), p1_y)
+    row_p1 = [dummy_pl, mirror_p, dummy_pr, xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3, xmcp]
+    for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3):
+        gate_strap(cell, mos, "bottom")
+    width = max(dummy_nr.active.right, xmcp.active.right) + edge
+
+    # PMOS CASCODES
+    cascodes_p = []
+    for x in p_drain:
+        mos = place_mos(cell, "pmosHV", P_CASCODE_W, P_CASCODE_L, 2, x - 1.53, p2_y)
+        gate_strap(cell, mos, "bottom")
+        sd_strap(cell, mos, "source", "top")
+        wire(cell, "Metal1", [(x, p2_top + 0.3), (x, p1_y)])
+        cascodes_p.append(mos)
+
+    # RPPD AND XMOKD BESIDE THE PMOS CASCODES
+    # XRBN lies below XRBP, shifted so that their Metal3 exits pass each other
+    x_vcp = cascodes_n[2].drain[0].center().x
+    res_x = x_vcp + 2.0
+    rbn = rppd_across(res_x + 0.7, p2_y + 1.0)
+    rbp = rppd_across(res_x, p2_y + 2.5)
+    xmokd = place_mos(cell, "nmosHV", *XMOKD, 1, rbn[1].right + 0.9, p2_y + 1.0)
+    x_vddd = xmokd.active.right - 3.6
+    gate_strap(cell, xmokd, "top", at=x_vddd)
+
+    # RAILS AND TAPS
+    vss_rail = ptap(cell, 0.3, vss_y, width - 0.6, 1.6)
+    inner_rail = ptap(cell, 0.3, inner_y, width - 0.6, 1.0)
+    vdd_rail = ntap(cell, 0.92, vdd_y, width - 1.84, 1.6)
+    # Well ties in the outer gaps of the PMOS cascode row keep its P+ within the latch-up distance
+    ties = []
+    for k in (0, len(cascodes_p) - 2):
+        x = (cascodes_p[k].active.right + cascodes_p[k + 1].active.left) / 2
+        ties.append(ntap(cell, x - 0.5, p2_y, 1.0, P_CASCODE_W / 2))
+    vss_rail = rect(cell, "Metal1", (0, vss_rail.bottom, width, vss_rail.top))
+    vdd_rail = rect(cell, "Metal1", (0, vdd_rail.bottom, width, vdd_rail.top))
+    for rail in (vss_rail, vdd_rail):
+        cuts = int((width - 1.0) / 0.41)
+        via(cell, width / 2, rail.center().y, "Metal1", "Metal2", cuts=(cuts, 3))
+        rect(cell, "Metal2", rail)
+    for x in (0.55, width - 0.55):
+        wire(cell, "Metal1", [(x, vss_rail.top - 0.2), (x, inner_rail.bottom + 0.2)], 0.5)
+    for tie in ties:
+        x = tie.center().x
+        via(cell, x, tie.center().y, "Metal1", "Metal3")
+        via(cell, x, vdd_rail.center().y, "Metal2", "Metal3")
+        column(x, tie.center().y, vdd_rail.center().y)
+
+    for dummy in (dummy_nl, dummy_nr):
+        gate_strap(cell, dummy, "bottom")
+        for strip in dummy.source + dummy.drain:
+            to_rail(strip, vss_rail)
+    for strip in mirror_n.source:
+        to_rail(strip, vss_rail)
+    for mos in (xmn7, xmn4, xmn6, xmnd3, xmnd2, xmsw, xmnd5, xmgn):
+        to_rail(mos.source[0], inner_rail)
+    strip = xmokd.source[0]
+    rect(cell, "Metal1", (strip.left, inner_rail.top - 0.1, strip.right, strip.bottom))
+    for dummy in (dummy_pl, dummy_pr):
+        gate_strap(cell, dummy, "top")
+        for strip in dummy.source + dummy.drain:
+            to_rail(strip, vdd_rail)
+    for mos in (mirror_p, xmpd1, xmpd3, xmpd5, xmgp, xmp2, xmp3, xmcp):
+        for strip in mos.source:
+            to_rail(strip, vdd_rail)
+
+    # WELLS, IMPLANTS AND THICK OXIDE
+    rect(cell, "NWell", (0.3, p1_y - 0.62, width - 0.3, height))
+    rect(cell, "NWell", (0.3, p2_y - 0.62, cascodes_p[-1].active.right + 0.62, p1_y))
+    hull = pya.DBox()
+    for mos in row_p1:
+        hull += mos.active
+    rect(cell, "pSD", hull.enlarged(0.18, 0.4))
+    rect(cell, "ThickGateOx", (0, 0, width, height))
+
+    # METAL3 COLUMNS
+    pins = {name: width - 1.2 - 0.8 * k
+            for k, name in enumerate(["BG", "VCP", "VBP", "VBPT", "VCN", "VBN", "VBNT"])}
+    x_nmir, x_pcas = rbn[0].center().x, rbp[0].center().x
+    x_ibias = rbn[1].center().x
+    x_vbnt, x_vbn, x_vcn = p_drain[0], p_drain[2], p_drain[4]
+    x_vbp = cascodes_n[3].drain[0].center().x
+    x_ebb = cascodes_n[2].active.left - 4.0
+    x_eb = xmpd5.active.left - 0.3
+    x_cmp = cascodes_n[5].active.right + 2.0
+    x_bg = xmok.active.left - 0.05
+    x_bias_ok = xmokd.drain[0].center().x
+    vss_x = x_cmp + 3.5                      # gate contact of XMCP, tied to VSS on Metal3
+    gate_strap(cell, xmcp, "bottom", at=vss_x)
+
+    # CHANNEL T1
+    # One row a net; nets that lie side by side share a row
+    row = dict(zip(["NMIR", "NC0", "IBIAS", "NC1", "PCAS", "VBNT", "VCN", "VBN", "NBN", "EBB"], t1))
+    row.update(CMP=row["NC0"], NC2=row["VBNT"], NC3=row["VBNT"], BG=row["VBNT"], VDDD=row["VCN"],
+               BIAS_OK=row["VBN"])
+    b0 = [k for k, name in enumerate(N_PAIRS) if name == "XMB0"]
+    b1 = [k for k, name in enumerate(N_PAIRS) if name == "XMB1"]
+    run(row["NMIR"], [gate(mirror_n)] + [down(cascodes_n[k].drain[0]) for k in b0], [x_nmir])
+    run(row["NC0"], [on(n_drain[k], row["NC0"]) for k in b0])
+    run(row["NC1"], [on(n_drain[k], row["NC1"]) for k in b1] + [down(xmnd4.drain[0])])
+    run(row["NC2"], [on(n_drain[2], row["NC2"]), down(xmnd5.drain[0])])
+    run(row["NC3"], [on(n_drain[3], row["NC3"]), down(xmnd6.drain[0])])
+    run(row["IBIAS"], [gate(mos) for mos in cascodes_n] + [down(xmsw.drain[0])], [x_ibias])
+    run(row["PCAS"], [down(cascodes_n[k].drain[0]) for k in b1], [x_pcas])
+    run(row["VBNT"], [down(xmn4.drain[0]), gate(xmn4), down(xmnd3.drain[0])], [x_vbnt])
+    run(row["VCN"], [down(xmn7.drain[0]), gate(xmn7), gate(xmn5), down(xmnd2.drain[0])], [x_vcn])
+    run(row["VBN"], [gate(xmn6), down(xmn5.drain[0]), down(xmnd1.drain[0])], [x_vbn])
+    run(row["NBN"], [down(xmn6.drain[0]), down(xmnd7.drain[0])])
+    run(row["EBB"], [gate(mos) for mos in (xmnd3, xmnd1, xmnd2, xmnd7, xmsw, xmnd4, xmnd5, xmnd6)], [x_ebb])
+    run(row["CMP"], [(n_drain[-1], mirror_n.active.top), gate(xmgn)], [x_cmp])
+    run(row["BG"], [down(xmgn.drain[0]), gate(xmok)], [x_bg])
+    run(row["VDDD"], [down(xmok.drain[0])], [x_vddd])
+    run(row["BIAS_OK"], [down(xmok.source[0])], [x_bias_ok])
+
+    # CHANNEL T2
+    row2 = dict(zip(["PCAS", "VBPT", "VBNT", "VBN", "VCN"], t2))
+    p1c = [k for k, name in enumerate(P_PAIRS) if name == "XMP1"]
+    run(row2["PCAS"], [gate(mos) for mos in cascodes_p], [x_pcas])
+    run(row2["VBPT"], [down(cascodes_p[k].drain[0]) for k in p1c], [pins["VBPT"]])
+    for name, k, x in (("VBNT", 0, x_vbnt), ("VBN", 2, x_vbn), ("VCN", 4, x_vcn)):
+        run(row2[name], [down(cascodes_p[k].drain[0])], [x, pins[name]])
+        column(x, row[name], row2[name])
+        column(pins[name], row2[name], height - 0.1)
+
+    # CHANNEL T3
+    row3 = dict(zip(["PC4", "PC5", "PC6", "PC1", "VBPT", "VCP", "VBP"], t3))
+    row3.update(BG=row3["PC5"], CMP=row3["PC6"], EB=row3["PC1"])
+    run(row3["PC4"], [on(p_drain[0], row3["PC4"]), down(xmpd4.drain[0])])
+    run(row3["PC5"], [on(p_drain[2], row3["PC5"]), down(xmpd5.drain[0])])
+    run(row3["PC6"], [on(p_drain[4], row3["PC6"]), down(xmpd6.drain[0])])
+    run(row3["PC1"], [on(p_drain[k], row3["PC1"]) for k in p1c])
+    run(row3["VBPT"], [gate(mirror_p), down(xmpd1.drain[0])], [pins["VBPT"]])
+    run(row3["VCP"], [down(xmpd2.drain[0]), down(xmp2.drain[0]), gate(xmp2)], [x_vcp, pins["VCP"]])
+    run(row3["VBP"], [down(xmpd3.drain[0]), down(xmp3.drain[0]), gate(xmp3)], [x_vbp, pins["VBP"]])
+    run(row3["BG"], [down(xmgp.drain[0])], [x_bg, pins["BG"]])
+    run(row3["CMP"], [gate(xmgp), down(xmcp.drain[0])], [x_cmp])
+    run(row3["EB"], [gate(mos) for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6)], [x_eb])
+
+    # Channel to channel and up to the pins
+    column(pins["VBPT"], row2["VBPT"], height - 0.1)
+    for name in ("BG", "VCP", "VBP"):
+        column(pins[name], row3[name], height - 0.1)
+    column(x_bg, row["BG"], row3["BG"])
+    column(x_cmp, row["CMP"], row3["CMP"])
+    for x, name in ((x_vcp, "VCP"), (x_vbp, "VBP")):
+        via(cell, x, n2_y + 0.5, "Metal1", "Metal3")
+        column(x, n2_y + 0.5, row3[name])
+
+    # Resistor heads
+    for head in (rbn[0], rbn[1], rbp[0]):
+        via(cell, head.center().x, head.center().y, "Metal1", "Metal3")
+    column(x_nmir, row["NMIR"], rbn[0].center().y)
+    column(x_ibias, 0.1, rbn[1].center().y)
+    column(x_pcas, row["PCAS"], rbp[0].center().y)
+    run(rbp[1].center().y, [on(*centre(rbp[1]))], [pins["VBPT"]])
+
+    # XMCP gate to the inner rail
+    via(cell, vss_x, xmcp.gate.center().y, "Metal1", "Metal3")
+    via(cell, vss_x, inner_rail.center().y, "Metal1", "Metal3")
+    column(vss_x, inner_rail.center().y, xmcp.gate.center().y)
+
+    # Down to the bottom pins
+    column(x_ebb, 0.1, row["EBB"])
+    column(x_eb, 0.1, row3["EB"])
+    via(cell, x_vddd, xmokd.gate.center().y, "Metal1", "Metal3")
+    via(cell, x_bias_ok, xmokd.active.center().y, "Metal1", "Metal3")
+    column(x_vddd, 0.1, xmokd.gate.center().y)
+    column(x_bias_ok, 0.1, xmokd.active.center().y)
+
+    # PORTS
+    port(cell, "Metal1", vss_rail, "VSS")
+    port(cell, "Metal1", vdd_rail, "VDD")
+    for name, x in pins.items():
+        port(cell, "Metal3", (x - 0.25, height - 1.0, x + 0.25, height), name)
+    for name, x in (("IBIAS", x_ibias), ("EBB", x_ebb), ("EB", x_eb), ("VDDD", x_vddd), ("BIAS_OK", x_bias_ok)):
+        port(cell, "Metal3", (x - 0.25, 0, x + 0.25, 1.0), name)
+    return cell
+
+
+# DRAW ISHP_INPUT
+#
+# Bands from the bottom: VSS rail, sinks XMS with the cascodes XMK at their right end, N pair between
+# the halves of its tail, P pair in its own well on SP, XMPT, mirror XMM with the cascodes XMC at its
+# right end, VDD rail. The pairs are point-symmetric about their centre, and the Metal3 columns that
+# join the bands are mirror-symmetric about the pairs' axis.
+
+def draw_ishp_input(layout):
+    cell = layout.create_cell("ishp_input")
+
+    # Device sizes as (w, l, ng) of one device, ng as drawn
+    PAIR_N = (16.0, 4.0, 4)        # XMN1 XMN2, ng 2 in the schematic
+    PAIR_P = (32.0, 4.0, 4)        # XMP1 XMP2
+    TAIL_N = (20.0, 8.0, 2)        # XMNT, one finger each side of the N pair
+    TAIL_P = (40.0, 4.0, 4)        # XMPT
+    MIRROR = (80.0, 4.0, 8)        # XMM1 XMM2, half of each device per row
+    SINK = (40.0, 8.0, 4)          # XMS1 XMS2, half of each device per row
+    CASCODE_P = (20.0, 1.0, 2)     # XMC1 XMC2
+    CASCODE_N = (10.0, 1.0, 1)     # XMK1 XMK2
+    SWITCH = (1.0, 0.5, 1)         # the eight power-down switches
+
+    GAP = 0.5                      # Activ to Activ beside a dummy
+    ROW_GAP = 1.6                  # Activ to Activ of two rows whose gate straps face each other
+    PIN = 0.5                      # width of a Metal3 pin
+    WIDTH_METAL3 = 0.2
+
+    def activ_width(l, ng):
+        return ng * (l + 0.38) + 0.3
+
+    def finger(size):
+        return size[0] / size[2]
+
+    # Columns on Metal3, offsets from the pairs' axis
+    SP_COLUMN, BOTTOM_DRAIN, TOP_DRAIN, GATE = 0.0, 1.0, 2.0, 3.0
+    GAP_CONTACT = 0.5              # gate contacts of the inner fingers, either side of the axis
+    LEFT_PINS = [0.75 + k for k in range(4)]
+    SN_COLUMN = 4.75
+
+    sink_half = activ_width(SINK[1], SINK[2]) / 2 + GAP + activ_width(SINK[1], 1)
+    axis = 0.5 + sink_half
+    cascode_n_width = activ_width(CASCODE_N[1], CASCODE_N[2])
+    width = axis + sink_half + 0.6 + 2 * cascode_n_width + 0.5 + 0.55
+    height = float("inf")          # set once the top rail is placed
+
+    # PRIMITIVES OF THIS CELL
+
+    def metal2(y, x1, x2):
+        return wire(cell, "Metal2", [(x1, y), (x2, y)])[0]
+
+    def metal3(x, y1, y2):  # a column that reaches an edge stops there
+        half = WIDTH_METAL3 / 2
+        low = y1 if y1 <= 0.0 else y1 - half
+        high = y2 if y2 >= height else y2 + half
+        return rect(cell, "Metal3", (x - half, low, x + half, high))
+
+    def up(x, y, top="Metal2"):
+        return via(cell, x, y, "Metal1", top)
+
+    def up2(x, y):
+        return via(cell, x, y, "Metal2", "Metal3")
+
+    def centre_x(box):
+        return box.center().x
+
+    def strips(mos):  # source and drain strips, left to right
+        return sorted(mos.source + mos.drain, key=lambda b: b.left)
+
+    def strap(mos, first, last, side, at=None):  # gate strap over some of the fingers of a row
+        part = Mos(mos.kind, mos.w, mos.l, mos.ng, mos.instance, mos.active,
+                   mos.fingers[first:last + 1], mos.source, mos.drain, mos.box)
+        return gate_strap(cell, part, side, at)
+
+    def contacted_strap(mos, side):
+        # A contact on every finger and Metal1 along the bar give both matched devices of a
+        # wide row the same low gate resistance.
+        pad = gate_strap(cell, mos, side)
+        low = mos.active.top + 0.23 if side == "top" else mos.active.bottom - 0.39
+        for gate in mos.fingers:
+            x = gate.center().x
+            if abs(x - pad.center().x) > 0.2:
+                rect(cell, "Cont", (x - 0.08, low, x + 0.08, low + 0.16))
+        rect(cell, "Metal1", (mos.fingers[0].center().x - 0.13, low - 0.05,
+                              mos.fingers[-1].center().x + 0.13, low + 0.21))
+        return pad
+
+    def dummy(kind, w, l, x, y, side):
+        mos = place_mos(cell, kind, w, l, 1, x, y)
+        pad = gate_strap(cell, mos, side)
+        left, right = mos.source[0], mos.drain[0]
+        if side == "top":
+            low, high = mos.active.top, pad.top
+        else:
+            low, high = pad.bottom, mos.active.bottom
+        for strip in (left, right):
+            rect(cell, "Metal1", (strip.left, low, strip.right, high))
+        tie = rect(cell, "Metal1", (left.left, pad.bottom, right.right, pad.top))
+        return mos, tie
+
+    def dummy_pair(kind, w, l, x, lower_y, upper_y):
+        # one dummy under the other, gates strapped into the gap and tied together there
+        lower, lower_tie = dummy(kind, w, l, x, lower_y, "top")
+        upper, upper_tie = dummy(kind, w, l, x, upper_y, "bottom")
+        rect(cell, "Metal1", (lower_tie.left, lower_tie.bottom, lower_tie.right, upper_tie.top))
+        return lower, upper
+
+    def to_metal1(strip, y):  # strip extended in Metal1 to a rail or tap at y
+        rect(cell, "Metal1", (strip.left, min(y, strip.bottom), strip.right, max(y, strip.top)))
+
+    def pins_label(name, x, top):
+        y1, y2 = (height - 1.0, height) if top else (0.0, 1.0)
+        port(cell, "Metal3", (x - PIN / 2, y1, x + PIN / 2, y2), name)
+
+    # PAIR
+    #
+    # Two rows of one PCell each, ABBA over BAAB (A the device on FB). The upper row has its A
+    # fingers outside, contacted on top, and its B fingers inside, strapped below. The lower row is
+    # the same turned by 180 degrees, so both devices get the same gate and drain wiring.
+
+    def pair(kind, size, y, drain_offset):
+        w, l, ng = size
+        unit = finger(size)
+        main = activ_width(l, ng)
+        dummy_w = activ_width(l, 1)
+        left = axis - main / 2
+        lower = place_mos(cell, kind, w, l, ng, left, y)
+        upper = place_mos(cell, kind, w, l, ng, left, y + unit + ROW_GAP)
+        dummies = [dummy_pair(kind, unit, l, x, lower.active.bottom, upper.active.bottom)
+                   for x in (left - GAP - dummy_w, left + main + GAP)]
+
+        # A gates outside on the upper row, inside on the lower
+        fb_pads = [strap(upper, 0, 0, "top"), strap(upper, 3, 3, "top")]
+        fb_inner = strap(lower, 1, 2, "top", at=axis - GAP_CONTACT)
+        in_pads = [strap(lower, 0, 0, "bottom"), strap(lower, 3, 3, "bottom")]
+        in_inner = strap(upper, 1, 2, "bottom", at=axis + GAP_CONTACT)
+        ys = {}
+        for pads, net in ((fb_pads, "FB"), (in_pads, "IN")):
+            y_track = pads[0].center().y
+            for pad in pads:
+                up(centre_x(pad), y_track)
+            metal2(y_track, centre_x(pads[0]), centre_x(pads[1]))
+            x = axis - GATE if net == "FB" else axis + GATE
+            up2(x, y_track)
+            ys[net] = [y_track]
+        for pad, net, sign in ((fb_inner, "FB", -1), (in_inner, "IN", 1)):
+            y_track = pad.center().y
+            up(centre_x(pad), y_track)
+            metal2(y_track, centre_x(pad), axis + sign * GATE)
+            up2(axis + sign * GATE, y_track)
+            ys[net].append(y_track)
+
+        # upper row S DA S DB S, lower row turned
+        s_level, a_level, b_level = 0.2 * unit, 0.5 * unit, 0.8 * unit
+        up_strips, low_strips = strips(upper), strips(lower)
+        source_y = [upper.active.bottom + s_level, lower.active.bottom + unit - s_level]
+        for row, y_s in zip((up_strips, low_strips), source_y):
+            for k in (1, 3):
+                up(centre_x(row[k]), y_s)
+        ys["A"], ys["B"] = [], []
+        for row, y_full, y_stub, full, stub, sign in (
+                (up_strips, upper.active.bottom + a_level, upper.active.bottom + b_level, "A", "B", 1),
+                (low_strips, lower.active.bottom + unit - a_level, lower.active.bottom + unit - b_level, "B", "A", -1)):
+            for k in (0, 4):
+                up(centre_x(row[k]), y_full)
+            metal2(y_full, centre_x(row[0]), centre_x(row[4]))
+            full_x = axis - drain_offset if full == "A" else axis + drain_offset
+            up2(full_x, y_full)
+            up(centre_x(row[2]), y_stub)
+            metal2(y_stub, axis, axis + sign * drain_offset)
+            up2(axis + sign * drain_offset, y_stub)
+            ys[full].append(y_full)
+            ys[stub].append(y_stub)
+        return {"lower": lower, "upper": upper, "dummies": dummies, "source_y": source_y, "y": ys}
+
+    # VSS RAIL
+    rail = 1.5
+    ptap(cell, 0.3, 0.3, width - 0.6, rail)
+    vss_rail = rect(cell, "Metal1", (0.0, 0.3, width, 0.3 + rail))
+    rect(cell, "Metal2", vss_rail)
+
+    # SINKS XMS1 (A) AND XMS2 (B)
+    # row a S A A S B B S under row b S B B S A A S
+    w, l, ng = SINK
+    unit = finger(SINK)
+    main = activ_width(l, ng)
+    dummy_w = activ_width(l, 1)
+    sink_left = axis - main / 2
+    row_a_y = vss_rail.top + 0.6
+    row_b_y = row_a_y + unit + ROW_GAP
+    row_a = place_mos(cell, "nmosHV", w, l, ng, sink_left, row_a_y)
+    row_b = place_mos(cell, "nmosHV", w, l, ng, sink_left, row_b_y)
+    sink_dummies = [dummy_pair("nmosHV", unit, l, x, row_a_y, row_b_y)
+                    for x in (sink_left - GAP - dummy_w, sink_left + main + GAP)]
+    pad_a = contacted_strap(row_a, "top")
+    pad_b = contacted_strap(row_b, "bottom")
+    rect(cell, "Metal1", (pad_a.left, pad_a.bottom, pad_a.right, pad_b.top))
+    vbn_y = (row_a.active.top + row_b.active.bottom) / 2
+    up(centre_x(pad_a), vbn_y)
+
+    # tap strip between the sinks and the N pair
+    tap_low_y = row_b.active.top + 1.2
+    ptap(cell, 0.3, tap_low_y, width - 0.6, 1.0)
+    tap_low = rect(cell, "Metal1", (0.3, tap_low_y, width - 0.3, tap_low_y + 1.0))
+
+    for strip in row_a.source:
+        to_metal1(strip, vss_rail.top)
+    for strip in row_b.source:
+        to_metal1(strip, tap_low.bottom)
+    for lower, upper in sink_dummies:
+        to_metal1(lower.source[0], vss_rail.top)
+        to_metal1(lower.drain[0], vss_rail.top)
+        to_metal1(upper.source[0], tap_low.bottom)
+        to_metal1(upper.drain[0], tap_low.bottom)
+
+    # cascodes XMK1 (BL XB) and XMK2 (GN BR), mirrored, at the right end of row b
+    w, l, ng = CASCODE_N
+    k1 = place_mos(cell, "nmosHV", w, l, ng, sink_left + main + GAP + dummy_w + 0.6, row_b_y)
+    k2 = place_mos(cell, "nmosHV", w, l, ng, k1.active.right + 0.5, row_b_y, mirror=True)
+    vcn_pads = [gate_strap(cell, k, "top") for k in (k1, k2)]
+    vcn_y = vcn_pads[0].center().y
+
+    # power-down switches of BL BR XB, stacked at the right end of row a
+    def switch_stack(kind, x, ys, side):
+        devices = [place_mos(cell, kind, SWITCH[0], SWITCH[1], SWITCH[2], x, y - SWITCH[0] / 2)
+                   for y in ys]
+        pads = [gate_strap(cell, d, side) for d in devices]
+        return devices, pads
+
+    bl_a_y, br_a_y, ebb_y = row_a_y + 3.0, row_a_y + 5.5, row_a_y + 1.0
+    xb_switch_y = row_a_y + 8.0
+    n_switches, n_pads = switch_stack("nmosHV", k1.active.left, [bl_a_y, br_a_y, xb_switch_y], "top")
+    ndl, ndr, ndx = n_switches
+    spine_x = centre_x(n_pads[0])
+    wire(cell, "Metal1", [(spine_x, ebb_y), (spine_x, n_pads[-1].top - 0.08)])
+    to_metal1(ndx.source[0], vss_rail.top)   # sources of the whole switch stack
+
+    # sink tracks
+    xb_x, gn_x = centre_x(k1.drain[0]), centre_x(k2.drain[0])
+    bl_x, br_x = axis - BOTTOM_DRAIN, axis + BOTTOM_DRAIN
+    up(centre_x(row_a.drain[0]), bl_a_y)
+    up(centre_x(row_a.drain[1]), br_a_y)
+    up(centre_x(ndl.drain[0]), bl_a_y)
+    up(centre_x(ndr.drain[0]), br_a_y)
+    metal2(bl_a_y, centre_x(row_a.drain[0]), centre_x(ndl.drain[0]))
+    metal2(br_a_y, br_x, centre_x(ndr.drain[0]))
+    up2(bl_x, bl_a_y)
+    up2(br_x, br_a_y)
+    bl_b_y, br_b_y = row_b_y + 3.0, row_b_y + 5.5
+    up(centre_x(row_b.drain[1]), bl_b_y)
+    up(centre_x(row_b.drain[0]), br_b_y)
+    up(centre_x(k1.source[0]), bl_b_y)
+    up(centre_x(k2.source[0]), br_b_y)
+    metal2(bl_b_y, bl_x, centre_x(k1.source[0]))
+    metal2(br_b_y, centre_x(row_b.drain[0]), centre_x(k2.source[0]))
+    up2(bl_x, bl_b_y)
+    up2(br_x, br_b_y)
+
+    # XB and GN to the bottom edge
+    cascode_y = row_b_y + 8.0
+    for x in (xb_x, gn_x):
+        up(x, cascode_y, "Metal3")
+        metal3(x, 0.0, cascode_y)
+    up(centre_x(ndx.drain[0]), xb_switch_y)
+    metal2(xb_switch_y, centre_x(ndx.drain[0]), xb_x)
+    up2(xb_x, xb_switch_y)
+
+    # N PAIR WITH ITS TAIL
+    w, l, ng = TAIL_N
+    tail_w = activ_width(l, 1)
+    pair_half = activ_width(PAIR_N[1], PAIR_N[2]) / 2 + GAP + activ_width(PAIR_N[1], 1)
+    tail_y = tap_low.top + 1.1
+    n_y = tail_y + 1.2
+    tail_left = place_mos(cell, "nmosHV", w / 2, l, 1, axis - pair_half - 1.5 - tail_w, tail_y)
+    tail_right = place_mos(cell, "nmosHV", w / 2, l, 1, axis + pair_half + 1.5, tail_y, mirror=True)
+    tail_pads = [gate_strap(cell, t, "bottom") for t in (tail_left, tail_right)]
+    vbnt_y = tail_pads[0].center().y
+    for t in (tail_left, tail_right):
+        to_metal1(t.source[0], tap_low.top)
+
+    npair = pair("nmosHV", PAIR_N, n_y, TOP_DRAIN)
+    for lower, upper in npair["dummies"]:
+        to_metal1(lower.source[0], tap_low.top)
+        to_metal1(lower.drain[0], tap_low.top)
+    sn_left, sn_right = centre_x(tail_left.drain[0]), centre_x(tail_right.drain[0])
+    for y in npair["source_y"]:
+        up(sn_left, y)
+        up(sn_right, y)
+    metal2(npair["source_y"][0], sn_left, sn_right)
+    metal2(npair["source_y"][1], SN_COLUMN, sn_right)
+    up2(SN_COLUMN, npair["source_y"][1])
+
+    # tap strip between the N pair and the P well
+    n_top = max(npair["upper"].active.top + 0.76, tail_left.active.top)
+    tap_high_y = n_top + 0.55
+    ptap(cell, 0.3, tap_high_y, width - 0.6, 1.0)
+    tap_high = rect(cell, "Metal1", (0.3, tap_high_y, width - 0.3, tap_high_y + 1.0))
+    for lower, upper in npair["dummies"]:
+        to_metal1(upper.source[0], tap_high.bottom)
+        to_metal1(upper.drain[0], tap_high.bottom)
+
+    # P PAIR IN ITS WELL ON SP
+    well_sp_bottom = tap_high.top + 0.8
+    p_y = well_sp_bottom + 1.0
+    ppair = pair("pmosHV", PAIR_P, p_y, BOTTOM_DRAIN)
+    p_half = activ_width(PAIR_P[1], PAIR_P[2]) / 2 + GAP + activ_width(PAIR_P[1], 1)
+    sp_taps = []
+    p_top = ppair["upper"].active.top
+    for x in (axis - p_half - 0.6 - 1.0, axis + p_half + 0.6):
+        sp_taps.append(ntap(cell, x, p_y, 1.0, p_top - p_y))
+    well_sp = rect(cell, "NWell", (sp_taps[0].left - 0.62, well_sp_bottom, sp_taps[1].right + 0.62, p_top + 1.0))
+    rect(cell, "pSD", (ppair["dummies"][0][0].active.left - 0.18, p_y - 0.4,
+                       ppair["dummies"][1][0].active.right + 0.18, p_top + 0.4))
+    for (lower, upper), tap in zip(ppair["dummies"], sp_taps):
+        strip = lower.source[0] if tap.left < lower.active.left else lower.drain[0]
+        rect(cell, "Metal1", (min(tap.right, strip.left), lower.active.top,
+                              max(tap.left, strip.right), upper.active.bottom))
+    sp_left, sp_right = centre_x(sp_taps[0]), centre_x(sp_taps[1])
+    for y in ppair["source_y"]:
+        up(sp_left, y)
+        up(sp_right, y)
+        metal2(y, sp_left, sp_right)
+        up2(axis + SP_COLUMN, y)
+
+    # SP power-down switch in the substrate left of the well
+    w, l, ng = SWITCH
+    ndp_y = ppair["source_y"][1]
+    ndp = place_mos(cell, "nmosHV", w, l, ng, well_sp.left - 0.62 - 1.0 - activ_width(l, ng), ndp_y - w / 2)
+    ndp_pad = gate_strap(cell, ndp, "top")
+    to_metal1(ndp.source[0], tap_high.top)
+    up(centre_x(ndp.drain[0]), ndp_y)
+    metal2(ndp_y, centre_x(ndp.drain[0]), sp_left)
+
+    # VDD WELL WITH XMPT
+    well_vdd_bottom = well_sp.top + 2.0
+    w, l, ng = TAIL_P
+    tail_p_y = well_vdd_bottom + 0.8
+    tail_p = place_mos(cell, "pmosHV", w, l, ng, axis - activ_width(l, ng) / 2, tail_p_y, mirror=True)
+    vbpt_pad = gate_strap(cell, tail_p, "top")
+    tail_sp_y, tail_vdd_y = tail_p_y + 2.5, tail_p_y + 6.0
+    for strip in tail_p.source:   # outer and middle strips are SP
+        up(centre_x(strip), tail_sp_y)
+    metal2(tail_sp_y, centre_x(tail_p.source[0]), centre_x(tail_p.source[-1]))
+    up2(axis + SP_COLUMN, tail_sp_y)
+    vdd_taps = [ntap(cell, tail_p.active.left - 0.8 - 1.0, tail_p_y, 1.0, finger(TAIL_P)),
+                ntap(cell, tail_p.active.right + 0.8, tail_p_y, 1.0, finger(TAIL_P))]
+    vdd_x = [centre_x(s) for s in tail_p.drain]
+
+    # SN power-down switch, left of XMPT
+    w, l, ng = SWITCH
+    pdn_y = tail_p_y + 2.0
+    pdn = place_mos(cell, "pmosHV", w, l, ng, SN_COLUMN + 0.6, pdn_y - w / 2)
+    pdn_pad = gate_strap(cell, pdn, "top")
+    up(centre_x(pdn.source[0]), pdn_y)
+    metal2(pdn_y, SN_COLUMN, centre_x(pdn.source[0]))
+    up2(SN_COLUMN, pdn_y)
+    for strip in tail_p.drain:
+        up(centre_x(strip), tail_vdd_y)
+    metal2(tail_vdd_y, centre_x(pdn.drain[0]), centre_x(vdd_taps[1]))
+    for x in (centre_x(pdn.drain[0]), centre_x(vdd_taps[0]), centre_x(vdd_taps[1])):
+        up(x, tail_vdd_y)
+    rect(cell, "Metal1", (pdn.drain[0].left, pdn.drain[0].bottom, pdn.drain[0].right, tail_vdd_y))
+
+    # MIRROR XMM1 (A) AND XMM2 (B)
+    # units A B B A in row 1 over B A A B in row 2
+    w, l, ng = MIRROR
+    m_unit = finger(MIRROR)
+    main = activ_width(l, ng)
+    dummy_w = activ_width(l, 1)
+    mirror_left = axis - main / 2
+    row2_y = tail_p.active.top + 2.6
+    row1_y = row2_y + m_unit + ROW_GAP
+    row2 = place_mos(cell, "pmosHV", w, l, ng, mirror_left, row2_y)
+    row1 = place_mos(cell, "pmosHV", w, l, ng, mirror_left, row1_y)
+    mirror_dummies = [dummy_pair("pmosHV", m_unit, l, x, row2_y, row1_y)
+                      for x in (mirror_left - GAP - dummy_w, mirror_left + main + GAP)]
+    pad2 = contacted_strap(row2, "top")
+    pad1 = contacted_strap(row1, "bottom")
+    rect(cell, "Metal1", (pad2.left, pad2.bottom, pad2.right, pad1.top))
+    xt_y = (row2.active.top + row1.active.bottom) / 2
+    up(centre_x(pad2), xt_y)
+
+    # cascodes XMC1 (XT TL XT) and XMC2 (GP TR GP) at the right end of row 2
+    w, l, ng = CASCODE_P
+    c1 = place_mos(cell, "pmosHV", w, l, ng, mirror_left + main + GAP + dummy_w + 0.6, row2_y, mirror=True)
+    c2 = place_mos(cell, "pmosHV", w, l, ng, c1.active.right + 0.5, row2_y, mirror=True)
+    vcp_pads = [gate_strap(cell, c, "bottom") for c in (c1, c2)]
+    vcp_y = vcp_pads[0].center().y
+
+    # power-down switches of XT TL TR, stacked at the right end of row 1
+    tl1_y, tr1_y, xt_switch_y = row1_y + 4.0, row1_y + 6.5, row1_y + 1.5
+    p_switches, p_pads = switch_stack("pmosHV", c1.active.left, [xt_switch_y, tl1_y, tr1_y], "top")
+    pdx, pdl, pdr = p_switches
+    eb_y = row1.active.top + 0.6
+    p_spine_x = centre_x(p_pads[0])
+    wire(cell, "Metal1", [(p_spine_x, p_pads[0].bottom + 0.08), (p_spine_x, eb_y)])
+
+    # supply rail on top
+    vdd_rail_y = eb_y + 0.6
+    well_vdd = pya.DBox(mirror_dummies[0][0].active.left - 0.62 - 0.4, well_vdd_bottom,
+                        width - 0.3, vdd_rail_y + rail + 0.62)
+    height = well_vdd.top
+    ntap(cell, well_vdd.left + 0.62, vdd_rail_y, well_vdd.width() - 1.24, rail)
+    vdd_rail = rect(cell, "Metal1", (0.0, vdd_rail_y, width, vdd_rail_y + rail))
+    rect(cell, "Metal2", vdd_rail)
+    rect(cell, "NWell", well_vdd)
+    rect(cell, "ThickGateOx", (0.0, 0.0, width, height))
+
+    for strip in row1.source:
+        to_metal1(strip, vdd_rail.bottom)
+    for lower, upper in mirror_dummies:
+        to_metal1(upper.source[0], vdd_rail.bottom)
+        to_metal1(upper.drain[0], vdd_rail.bottom)
+    to_metal1(pdx.source[0], vdd_rail.bottom)   # sources of the whole switch stack
+
+    # mirror tracks
+    tl_x, tr_x = axis - TOP_DRAIN, axis + TOP_DRAIN
+    vdd2_y, tl2_y, tr2_y, out_y = row2_y + 1.5, row2_y + 4.0, row2_y + 6.5, row2_y + 8.5
+    strips1, strips2 = strips(row1), strips(row2)
+    for k in (1, 7):
+        up(centre_x(strips1[k]), tl1_y)
+        up(centre_x(strips2[k]), tr2_y)
+    for k in (3, 5):
+        up(centre_x(strips1[k]), tr1_y)
+        up(centre_x(strips2[k]), tl2_y)
+    metal2(tl1_y, centre_x(strips1[1]), centre_x(pdl.drain[0]))
+    metal2(tr1_y, centre_x(strips1[1]), centre_x(pdr.drain[0]))
+    up(centre_x(pdl.drain[0]), tl1_y)
+    up(centre_x(pdr.drain[0]), tr1_y)
+    metal2(tl2_y, centre_x(strips2[1]), centre_x(c1.drain[0]))
+    metal2(tr2_y, centre_x(strips2[1]), centre_x(c2.drain[0]))
+    up(centre_x(c1.drain[0]), tl2_y)
+    up(centre_x(c2.drain[0]), tr2_y)
+    for strip in row2.source:
+        up(centre_x(strip), vdd2_y)
+    for lower, upper in mirror_dummies:
+        up(centre_x(lower.source[0]), vdd2_y)
+        up(centre_x(lower.drain[0]), vdd2_y)
+    metal2(vdd2_y, centre_x(mirror_dummies[0][0].source[0]), centre_x(mirror_dummies[1][0].drain[0]))
+    for y in (tl1_y, tl2_y):
+        up2(tl_x, y)
+    for y in (tr1_y, tr2_y):
+        up2(tr_x, y)
+
+    # XT and GP to the top edge
+    xt_x = (c1.source[0].right + c1.drain[0].left) / 2
+    gp_x = (c2.source[0].right + c2.drain[0].left) / 2
+    for c, x in ((c1, xt_x), (c2, gp_x)):
+        for strip in c.source:
+            up(centre_x(strip), out_y)
+        metal2(out_y, centre_x(c.source[0]), centre_x(c.source[-1]))
+        up2(x, out_y)
+        metal3(x, out_y, height)
+    metal2(xt_y, axis - GATE - 0.5, xt_x)   # crosses the columns of both sides alike
+    up2(xt_x, xt_y)
+    up(centre_x(pdx.drain[0]), xt_switch_y)
+    metal2(xt_switch_y, centre_x(pdx.drain[0]), xt_x - 0.4)   # long enough for the Metal2 area rule
+    up2(xt_x, xt_switch_y)
+
+    # VDD columns from XMPT and row 2 up to the rail
+    vdd_top = vdd_rail.center().y
+    for x in vdd_x:
+        up2(x, tail_vdd_y)
+        up2(x, vdd2_y)
+        up2(x, vdd_top)
+        metal3(x, tail_vdd_y, vdd_top)
+
+    # COLUMNS OF THE PAIRS
+    n_levels, p_levels = npair["y"], ppair["y"]
+    gate_low = min(n_levels["FB"] + n_levels["IN"])
+    metal3(axis - GATE, gate_low, height)
+    metal3(axis + GATE, gate_low, height)
+    low = min(n_levels["A"] + n_levels["B"])
+    metal3(tl_x, low, max(tl1_y, tr1_y))
+    metal3(tr_x, low, max(tl1_y, tr1_y))
+    metal3(bl_x, min(bl_a_y, br_a_y), max(p_levels["A"] + p_levels["B"]))
+    metal3(br_x, min(bl_a_y, br_a_y), max(p_levels["A"] + p_levels["B"]))
+    metal3(axis + SP_COLUMN, min(ppair["source_y"]), tail_sp_y)
+    metal3(SN_COLUMN, npair["source_y"][1], pdn_y)
+
+    # BIAS AND ENABLE LINES FROM THE LEFT
+    vbn_x, vcn_x, vbnt_x, ebb_x = LEFT_PINS
+    vcp_x, vbpt_x, eb_x = LEFT_PINS[:3]
+    metal3(vbn_x, 0.0, vbn_y)
+    up2(vbn_x, vbn_y)
+    metal2(vbn_y, vbn_x, centre_x(pad_a))
+    metal3(vcn_x, 0.0, vcn_y)
+    up2(vcn_x, vcn_y)
+    metal2(vcn_y, vcn_x, centre_x(vcn_pads[1]))
+    for pad in vcn_pads:
+        up(centre_x(pad), vcn_y)
+    metal3(vbnt_x, 0.0, vbnt_y)
+    up2(vbnt_x, vbnt_y)
+    metal2(vbnt_y, vbnt_x, centre_x(tail_pads[1]))
+    for pad in tail_pads:
+        up(centre_x(pad), vbnt_y)
+    ndp_gate_y = ndp_pad.center().y
+    metal3(ebb_x, 0.0, ndp_gate_y)
+    for y in (ebb_y, ndp_gate_y):
+        up2(ebb_x, y)
+    metal2(ebb_y, ebb_x, spine_x)
+    up(spine_x, ebb_y)
+    up(centre_x(ndp_pad), ndp_gate_y)
+    metal2(ndp_gate_y, ebb_x, centre_x(ndp_pad))
+
+    metal3(vcp_x, vcp_y, height)
+    up2(vcp_x, vcp_y)
+    metal2(vcp_y, vcp_x, centre_x(vcp_pads[1]))
+    for pad in vcp_pads:
+        up(centre_x(pad), vcp_y)
+    vbpt_y = vbpt_pad.center().y
+    metal3(vbpt_x, vbpt_y, height)
+    up2(vbpt_x, vbpt_y)
+    metal2(vbpt_y, vbpt_x, axis + GATE + 0.5)
+    up(centre_x(vbpt_pad), vbpt_y)
+    pdn_gate_y = pdn_pad.center().y
+    metal3(eb_x, pdn_gate_y, height)
+    for y in (eb_y, pdn_gate_y):
+        up2(eb_x, y)
+    metal2(eb_y, eb_x, p_spine_x)
+    up(p_spine_x, eb_y)
+    up(centre_x(pdn_pad), pdn_gate_y)
+    metal2(pdn_gate_y, eb_x, centre_x(pdn_pad))
+
+    # IMPLANTS AND RAIL VIAS
+    groups = [[row1, row2, c1, c2] + [d for stack in mirror_dummies for d in stack] + p_switches,
+              [tail_p], [pdn]]
+    for group in groups:
+        hull = pya.DBox()
+        for mos in group:
+            hull += mos.active
+        rect(cell, "pSD", (hull.left - 0.18, hull.bottom - 0.4, hull.right + 0.18, hull.top + 0.4))
+    for x in [2.0 + 5.0 * k for k in range(int((width - 3.0) / 5.0) + 1)]:
+        via(cell, x, vss_rail.center().y, "Metal1", "Metal2", cuts=(4, 3))
+        via(cell, x, vdd_rail.center().y, "Metal1", "Metal2", cuts=(4, 3))
+
+    # PORTS
+    port(cell, "Metal1", vdd_rail, "VDD")
+    port(cell, "Metal1", vss_rail, "VSS")
+    for name, x, top in (("VCP", vcp_x, True), ("VBPT", vbpt_x, True), ("EB", eb_x, True),
+                         ("FB", axis - GATE, True), ("IN", axis + GATE, True),
+                         ("XT", xt_x, True), ("GP", gp_x, True),
+                         ("VBN", vbn_x, False), ("VCN", vcn_x, False), ("VBNT", vbnt_x, False),
+                         ("EBB", ebb_x, False), ("XB", xb_x, False), ("GN", gn_x, False)):
+        pins_label(name, x, top)
+    return cell
+
+
+# DRAW ISHP_DRIVER
+#
+# The class-AB control and the output stage share one cell under the two Miller capacitors. PMOS fill
+# the top below the VDD and VDDO rails, NMOS the bottom above the VSS and VSSO rails, and the Miller
+# resistors sit in the middle where the capacitor plates come out. Metal2 tracks run from the devices
+# to a Metal3 bus along the left edge, whose columns end as the signal pins.
+
+def draw_ishp_driver(layout):
+    cell = layout.create_cell("ishp_driver")
+
+    # Device sizes, (w, l) or (w, l, ng) as drawn
+    P_OUT = (120.0, 1.0, 12)       # XMP
+    N_OUT = (30.0, 1.0, 12)        # XMN, drawn as two halves around XMRN
+    P_REPLICA = (10.0, 1.0)        # XMRP, one XMP finger
+    N_REPLICA = (2.5, 1.0)         # XMRN, one XMN finger
+    P_UNIT = (3.0, 1.0)            # fingers of XMRAP (2), XMFP (3), XMAP (3)
+    N_UNIT = (1.0, 1.0)            # fingers of XMRAN (2), XMFN (3), XMAN (3)
+    P_SOURCE = (19.0, 4.0, 2)      # XMSP
+    N_SOURCE = (9.5, 8.0, 1)       # XMSN
+    SWITCH = (1.0, 0.5)
+    WIDE = (2.0, 0.5)              # XMCP, XMR1, XMR2, XMIP
+    RZ = (1.0, 13.0)               # XRZP, XRZN
+    CC = (57.7, 57.7)              # XCCP, XCCN
+
+    # Outline, rails and rows
+    width, height = 66.4, 122.0
+    rail, rail_gap = 2.0, 0.4
+    pitch = 0.45                   # Metal2 tracks
+    gap = 0.6                      # between device islands
+    left = 14.02                   # first Activ of every row
+    middle = height / 2
+    mim_gap = 4.0                  # between the two MIMs, room for the plate exits
+    exits = (16.0, 20.0)           # x of the XCCP and XCCN plate exits, apart by TopMetal1 spacing
+    out_width = 3.0
+
+    p_top = height - 2 * rail - rail_gap - 2.4   # source side of the PMOS row
+    n_top = 2 * rail + rail_gap + 5.1            # gate side of the NMOS row
+    p2_top = p_top - 15.2                        # PMOS bias, switches and logic
+    n2_bottom = n_top + 6.8                      # NMOS bias, switches and logic
+
+    links = {}
+
+    def span(l, ng=1):  # Activ width of a PCell
+        return ng * (l + 0.38) + 0.3
+
+    def link(net, y, x, start):  # Metal1 stub from (x, start) to the Metal2 track of net at y
+        if abs(start - y) > GRID:
+            wire(cell, "Metal1", [(x, start), (x, y)])
+        via(cell, x, y, "Metal1", "Metal2")
+        links.setdefault((net, round(y, 3)), []).append(x)
+
+    def gate_end(mos):
+        pad = mos.gate
+        return pad.center().x, pad.bottom if mos.gate_side == "bottom" else pad.top
+
+    def bottom_end(strip):
+        return strip.center().x, strip.bottom
+
+    def top_end(strip):
+        return strip.center().x, strip.top
+
+    def extend(strip, y):
+        return rect(cell, "Metal1", (strip.left, min(y, strip.bottom), strip.right, max(y, strip.top)))
+
+    def join_gate(mos, strips):  # Metal1 jog from the gate pad to strips, on the gate side
+        pad = mos.gate
+        low, high = (pad.bottom, pad.bottom + 0.26) if mos.gate_side == "bottom" else (pad.top - 0.26, pad.top)
+        for strip in strips:
+            extend(strip, low if mos.gate_side == "bottom" else high)
+        xs = [s.left for s in strips] + [s.right for s in strips] + [pad.left, pad.right]
+        rect(cell, "Metal1", (min(xs), low, max(xs), high))
+
+    def device(kind, size, x, y, hanging, gate_side):  # hanging: y is the top of the Activ
+        w, l = size[0], size[1]
+        ng = size[2] if len(size) > 2 else 1
+        mos = place_mos(cell, kind, w, l, ng, x, y - w / ng if hanging else y)
+        gate_strap(cell, mos, gate_side)
+        return mos
+
+    def dummy(mos):  # gate, source and drain joined, so LVS drops it
+        join_gate(mos, [mos.source[0], mos.drain[0]])
+        return mos
+
+    # RAILS
+    vdd_rail = rect(cell, "Metal1", (0, height - rail, width, height))
+    vddo_rail = rect(cell, "Metal1", (0, height - 2 * rail - rail_gap, width, height - rail - rail_gap))
+    vsso_rail = rect(cell, "Metal1", (0, rail + rail_gap, width, 2 * rail + rail_gap))
+    vss_rail = rect(cell, "Metal1", (0, 0, width, rail))
+    for box in (vdd_rail, vddo_rail, vsso_rail, vss_rail):
+        rect(cell, "Metal2", box)
+    ptap(cell, 0.3, 0.3, width - 0.6, rail - 0.6)
+
+    # PMOS ROW
+    # Loop fingers interleaved (A = XMAP, F = XMFP, R = XMRAP) between dummies, then XMRP with a
+    # dummy of its own height. XMP, its abutted dummies and the clamp XMCP are in the VDDO well.
+    above = {"VDD": p_top + 1.8, "PS": p_top + 1.35, "XT": p_top + 0.9, "GP": p_top + 0.45}
+    below = {"VFP": p_top - P_UNIT[0] - 1.3, "XB": p_top - P_UNIT[0] - 1.75,
+             "GN": p_top - P_UNIT[0] - 2.2, "FPG": p_top - P_UNIT[0] - 2.65}
+    loop = {"A": ("GP", "FPG", "GN"), "F": ("XT", "VFP", "XB"), "R": ("PS", "VFP", "VFP")}
+    pattern = "AFRAFRFA"
+
+    vdd_dummies = [dummy(device("pmosHV", P_UNIT, left, p_top, True, "bottom"))]
+    x = vdd_dummies[0].active.right + gap
+    p_loop = []
+    for name in pattern:
+        source, gate, drain = loop[name]
+        mos = device("pmosHV", P_UNIT, x, p_top, True, "bottom")
+        link(source, above[source], *top_end(mos.source[0]))
+        if gate == drain:
+            join_gate(mos, [mos.drain[0]])
+        else:
+            link(gate, below[gate], *gate_end(mos))
+        link(drain, below[drain], *bottom_end(mos.drain[0]))
+        p_loop.append(mos)
+        x = mos.active.right + gap
+    vdd_dummies.append(dummy(device("pmosHV", P_UNIT, x, p_top, True, "bottom")))
+    xmrp = device("pmosHV", P_REPLICA, vdd_dummies[-1].active.right + gap, p_top, True, "bottom")
+    join_gate(xmrp, [xmrp.drain[0]])
+    link("VDD", above["VDD"], *top_end(xmrp.source[0]))
+    link("PS", above["PS"], *top_end(xmrp.drain[0]))
+    vdd_dummies.append(dummy(device("pmosHV", P_REPLICA, xmrp.active.right + gap, p_top, True, "bottom")))
+    for mos in vdd_dummies:
+        link("VDD", above["VDD"], *top_end(mos.source[0]))
+    loop_right = vdd_dummies[-1].active.right
+
+    vdd_well = [left - 1.0, p2_top - P_SOURCE[0] / P_SOURCE[2] - 0.62, loop_right + 0.62, height - 0.03]
+    finger = P_OUT[0] / P_OUT[2]
+    column = span(P_OUT[1]) - 0.3
+    xmp = device("pmosHV", P_OUT, vdd_well[2] + 1.8 + 0.62 + column, p_top, True, "bottom")
+    vddo_dummies = [dummy(device("pmosHV", (finger, P_OUT[1]), xmp.active.left - column, p_top, True, "bottom")),
+                    dummy(device("pmosHV", (finger, P_OUT[1]), xmp.active.right - 0.3, p_top, True, "bottom"))]
+    xmcp = device("pmosHV", WIDE, vddo_dummies[1].active.right + gap, p_top, True, "bottom")
+
+    # XMP sources, their dummies and the clamp into the VDDO rail
+    for strip in xmp.source + [vddo_dummies[0].source[0], vddo_dummies[1].drain[0], xmcp.source[0]]:
+        extend(strip, vddo_rail.bottom)
+    rect(cell, "Metal1", (vddo_dummies[0].source[0].left, p_top + 0.18, xmcp.source[0].right, vddo_rail.bottom))
+
+    # XMP drains on Metal1 and Metal2, gate and clamp on GP
+    out_high = sd_strap(cell, xmp, "drain", "bottom", 2.0)
+    rect(cell, "Metal2", out_high)
+    gp_y = xmp.gate.center().y
+    link("GP", gp_y, xmp.gate.center().x, gp_y)
+    link("GP", gp_y, *bottom_end(xmcp.drain[0]))
+    link("DRV", out_high.bottom - 0.56, *gate_end(xmcp))
+
+    # PMOS BIAS, SWITCHES AND LOGIC
+    # Sources rise to their own tap, and gates and drains drop to the tracks below XMSP.
+    p_row = [("XMSP", P_SOURCE, "VDD", "VBP", "VFN"), ("XMPDS", SWITCH, "VDD", "EB", "PS"),
+             ("XMPDF", SWITCH, "VDD", "EB", "VFP"), ("XMOFP", SWITCH, "VDD", "DRV", "FPG"),
+             ("XMTPP", SWITCH, "FPG", "DRVB", "VFP"), ("XMTNP", SWITCH, "FNG", "DRVB", "VFN"),
+             ("XMGP", SWITCH, "VDD", "BG", "BGB"), ("XMR1", WIDE, "VDD", "EDB", "NR"),
+             ("XMR2", WIDE, "NR", "BGB", "DRV"), ("XMIP", WIDE, "VDD", "DRV", "DRVB")]
+    p_nets = ["VFN", "VBP", "VFP", "PS", "EB", "FPG", "DRVB", "FNG", "DRV", "BGB", "BG", "NR", "EDB"]
+    p_tap_y = p2_top + 1.0
+    p_low = p2_top - P_SOURCE[0] / P_SOURCE[2] - 1.1
+    p_tracks = {net: p_low - k * pitch for k, net in enumerate(p_nets)}
+    x = left
+    p_small = []
+    for name, size, source, gate, drain in p_row:
+        mos = device("pmosHV", size, x, p2_top, True, "bottom")
+        for strip in mos.source:
+            if source == "VDD":
+                extend(strip, p_tap_y)
+            else:
+                link(source, p_tracks[source], *bottom_end(strip))
+        for strip in mos.drain:
+            link(drain, p_tracks[drain], *bottom_end(strip))
+        link(gate, p_tracks[gate], *gate_end(mos))
+        p_small.append(mos)
+        x = mos.active.right + gap
+
+    # NMOS ROW
+    # XMRN sits between the two halves of XMN, both with dummies at the ends, and the clamp XMCN
+    # follows. The loop fingers (A = XMAN, F = XMFN, R = XMRAN) are interleaved to the left.
+    under = {"VSS": n_top - 4.5, "NS": n_top - 4.05, "XB": n_top - 3.6, "GN": n_top - 3.15}
+    over = {"VFN": n_top + 1.4, "XT": n_top + 1.85, "GP": n_top + 2.3, "FNG": n_top + 2.75,
+            "NS": n_top + 4.2, "DRVB": n_top + 4.65}
+    loop = {"A": ("GN", "FNG", "GP"), "F": ("XB", "VFN", "XT"), "R": ("NS", "VFN", "VFN")}
+
+    vss_dummies = [dummy(device("nmosHV", N_UNIT, left, n_top, True, "top"))]
+    x = vss_dummies[0].active.right + gap
+    for name in pattern:
+        source, gate, drain = loop[name]
+        mos = device("nmosHV", N_UNIT, x, n_top, True, "top")
+        link(source, under[source], *bottom_end(mos.source[0]))
+        if gate == drain:
+            join_gate(mos, [mos.drain[0]])
+        else:
+            link(gate, over[gate], *gate_end(mos))
+        link(drain, over[drain], *top_end(mos.drain[0]))
+        x = mos.active.right + gap
+    vss_dummies.append(dummy(device("nmosHV", N_UNIT, x, n_top, True, "top")))
+    vss_strap = vss_dummies[-1].drain[0].center().x
+
+    half = (N_OUT[0] / 2, N_OUT[1], N_OUT[2] // 2)
+    n_finger = N_OUT[0] / N_OUT[2]
+    x = xmcp.active.right - (3 * span(N_OUT[1]) + 2 * span(N_OUT[1], half[2]) + span(SWITCH[1]) + 5 * gap)
+    xmn_dummies = [dummy(device("nmosHV", (n_finger, N_OUT[1]), x, n_top, True, "top"))]
+    xmn = [device("nmosHV", half, xmn_dummies[0].active.right + gap, n_top, True, "top")]
+    xmrn = device("nmosHV", N_REPLICA, xmn[0].active.right + gap, n_top, True, "top")
+    xmn.append(device("nmosHV", half, xmrn.active.right + gap, n_top, True, "top"))
+    xmn_dummies.append(dummy(device("nmosHV", (n_finger, N_OUT[1]), xmn[1].active.right + gap, n_top, True,
+                                    "top")))
+    xmcn = device("nmosHV", SWITCH, xmn_dummies[1].active.right + gap, n_top, True, "top")
+    for mos in vss_dummies + xmn_dummies:
+        link("VSS", under["VSS"], *bottom_end(mos.source[0]))
+    link("VSS", under["VSS"], *bottom_end(xmrn.source[0]))
+    join_gate(xmrn, [xmrn.drain[0]])
+    link("NS", over["NS"], *top_end(xmrn.drain[0]))
+
+    # XMN sources and the clamp into the VSSO rail
+    for mos in xmn:
+        for strip in mos.source:
+            extend(strip, vsso_rail.top)
+        rect(cell, "Metal1", (mos.source[0].left, vsso_rail.top, mos.source[-1].right, mos.active.bottom - 0.18))
+    extend(xmcn.source[0], vsso_rail.top)
+
+    # XMN drains on Metal1 and Metal2, gates and clamp on GN
+    straps = [sd_strap(cell, mos, "drain", "top", 2.0) for mos in xmn]
+    out_low = rect(cell, "Metal2", (straps[0].left, straps[0].bottom, straps[1].right, straps[1].top))
+    gn_y = xmn[0].gate.center().y
+    for mos in xmn:
+        link("GN", gn_y, mos.gate.center().x, gn_y)
+    link("GN", gn_y, *top_end(xmcn.drain[0]))
+    link("DRVB", over["DRVB"], *gate_end(xmcn))
+
+    # NMOS BIAS, SWITCHES AND LOGIC
+    # Sources drop to their own tap, and gates and drains rise to the tracks above XMSN.
+    n_row = [("XMSN", N_SOURCE, "VSS", "VBN", "VFP"), ("XMNDS", SWITCH, "VSS", "EBB", "NS"),
+             ("XMNDF", SWITCH, "VSS", "EBB", "VFN"), ("XMOFN", SWITCH, "VSS", "DRVB", "FNG"),
+             ("XMTPN", SWITCH, "FPG", "DRV", "VFP"), ("XMTNN", SWITCH, "FNG", "DRV", "VFN"),
+             ("XMGN", SWITCH, "VSS", "BG", "BGB"), ("XMR3", SWITCH, "VSS", "EDB", "DRV"),
+             ("XMR4", SWITCH, "VSS", "BGB", "DRV"), ("XMIN", SWITCH, "VSS", "DRV", "DRVB"),
+             ("XMR5", SWITCH, "DRV", "EDB", "NR")]
+    n_nets = ["VFP", "VBN", "FPG", "DRV", "VFN", "FNG", "DRVB", "EBB", "NS", "BGB", "BG", "EDB", "NR"]
+    n_tap_y = n2_bottom - 1.0
+    n_high = n2_bottom + N_SOURCE[0] / N_SOURCE[2] + 1.2
+    n_tracks = {net: n_high + k * pitch for k, net in enumerate(n_nets)}
+    x = left
+    n_small = []
+    for name, size, source, gate, drain in n_row:
+        mos = device("nmosHV", size, x, n2_bottom, False, "top")
+        for strip in mos.source:
+            if source == "VSS":
+                extend(strip, n_tap_y)
+            else:
+                link(source, n_tracks[source], *top_end(strip))
+        for strip in mos.drain:
+            link(drain, n_tracks[drain], *top_end(strip))
+        link(gate, n_tracks[gate], *gate_end(mos))
+        n_small.append(mos)
+        x = mos.active.right + gap
+
+    # TAPS, WELLS, IMPLANT AND THICK OXIDE
+    vddo_well = [vddo_dummies[0].active.left - 0.62, p_top - finger - 0.62, xmcp.active.right + 0.62,
+                 vddo_rail.bottom + 0.25 + 1.1 + 0.62]
+    rect(cell, "NWell", vdd_well)
+    rect(cell, "NWell", vddo_well)
+    # The nBuLay of ntap1 must stay 2.2 um from a well of another net, so these taps stop 1 um inside
+    ntap(cell, vdd_well[0] + 1.0, vdd_rail.bottom + 0.25, vdd_well[2] - vdd_well[0] - 2.0, 1.1)
+    ntap(cell, vddo_well[0] + 1.0, vddo_rail.bottom + 0.25, vddo_well[2] - vddo_well[0] - 2.0, 1.1)
+    p_tap = ntap(cell, left - 0.3, p_tap_y - 0.5, vdd_well[2] - 1.2 - left + 0.3, 1.0)
+    row_right = n_small[-1].active.right
+    ptap(cell, left - 0.3, n_tap_y - 0.5, row_right - left + 0.6, 1.0)
+    rect(cell, "ThickGateOx", (0, vdd_well[1] - 0.2, width, height))
+    rect(cell, "ThickGateOx", (0, 0, width, n_high - 0.3))
+    for group in (p_loop + vdd_dummies + [xmrp], vddo_dummies + [xmp, xmcp], p_small):
+        cover(cell, "pSD", [mos.active for mos in group], 0.4)
+
+    # SUPPLY STRAPS
+    # VDD and VSS cross the VDDO and VSSO rails on Metal3.
+    vdd_strap = p_tap.right - 0.3
+    via(cell, vdd_strap, p_tap_y, "Metal1", "Metal3", cuts=(1, 2))
+    via(cell, vdd_strap, above["VDD"], "Metal2", "Metal3")
+    links[("VDD", round(above["VDD"], 3))].append(vdd_strap)
+    via(cell, vdd_strap, vdd_rail.center().y, "Metal1", "Metal3", cuts=(1, 3))
+    wire(cell, "Metal3", [(vdd_strap, p_tap_y), (vdd_strap, vdd_rail.center().y)], 0.5)
+    via(cell, vss_strap, n_tap_y, "Metal1", "Metal3", cuts=(1, 2))
+    via(cell, vss_strap, under["VSS"], "Metal2", "Metal3")
+    links[("VSS", round(under["VSS"], 3))].append(vss_strap)
+    via(cell, vss_strap, vss_rail.center().y, "Metal1", "Metal3", cuts=(1, 3))
+    wire(cell, "Metal3", [(vss_strap, n_tap_y), (vss_strap, vss_rail.center().y)], 0.5)
+
+    # Metal2 over every rail, tied down every 2 um away from the strap stacks
+    for box, strap in ((vdd_rail, vdd_strap), (vddo_rail, None), (vsso_rail, None), (vss_rail, vss_strap)):
+        for k in range(int((width - 1.0) / 2.0) + 1):
+            x = 0.5 + 2.0 * k
+            if strap is None or abs(x - strap) > 1.0:
+                via(cell, x, box.center().y, "Metal1", "Metal2", cuts=(1, 3))
+
+    # MILLER BRANCHES
+    # Each top plate leaves its MIM on TopMetal1 into the gap between the MIMs and drops there to the
+    # end of its rppd. The resistors point away from the gap, and the two branches mirror each other.
+    mim_left = (width - CC[0]) / 2
+    top_p, plate_p = cmim(cell, CC[0], CC[1], mim_left, middle + mim_gap / 2)
+    top_n, plate_n = cmim(cell, CC[0], CC[1], mim_left, middle - mim_gap / 2 - CC[1])
+    for x, plate, rz_y, ends in ((exits[0], top_p, middle + mim_gap / 2, "GP"),
+                                 (exits[1], top_n, middle - mim_gap / 2 - RZ[1], "GN")):
+        rect(cell, "Metal5", (x - 0.5, middle - 0.5, x + 0.5, middle + 0.5))
+        via(cell, x, middle, "Metal5", "TopMetal1")
+        if plate.bottom > middle:
+            rect(cell, "TopMetal1", (x - 0.82, middle - 0.82, x + 0.82, plate.bottom + 0.1))
+        else:
+            rect(cell, "TopMetal1", (x - 0.82, plate.top - 0.1, x + 0.82, middle + 0.82))
+        via(cell, x, middle, "Metal1", "Metal5")
+        low, high = rppd(cell, RZ[0], RZ[1], x - RZ[0] / 2, rz_y)
+        near, far = (low, high) if low.bottom > middle else (high, low)
+        wire(cell, "Metal1", [(x, middle), (x, near.center().y)], 0.3)
+        link(ends, far.center().y, x, far.center().y)
+
+    # OUT
+    # One Metal3 trunk joins both drain straps, the capacitor plates (through a Metal5 bridge in the
+    # gap) and the pin on the bottom edge.
+    out_x = xmn[1].drain[1].center().x
+    trunk = rect(cell, "Metal3", (out_x - out_width / 2, 0, out_x + out_width / 2, out_high.top))
+    for strap, strips in ((out_high, xmp.drain), (out_low, xmn[0].drain + xmn[1].drain)):
+        via(cell, out_x, strap.center().y, "Metal1", "Metal3", cuts=(7, 3))
+        for strip in strips:
+            if abs(strip.center().x - out_x) > out_width / 2 + 0.3:
+                via(cell, strip.center().x, strap.center().y, "Metal1", "Metal2", cuts=(1, 4))
+    rect(cell, "Metal5", (out_x - out_width / 2, plate_n.top - 0.1, out_x + out_width / 2, plate_p.bottom + 0.1))
+    via(cell, out_x, middle, "Metal3", "Metal5", cuts=(3, 3))
+
+    # TRACKS AND BUS
+    # Metal3 columns at the left edge, pins first. Nets that live in one half share a column.
+    columns = ["VBP VBN", "EB EBB", "BG", "EDB", "XT", "XB", "GP", "GN", "VFP", "FPG", "VFN", "FNG", "DRV",
+               "DRVB", "BGB", "NR", "PS NS"]
+    top_pins = {"VBP", "EB", "BG", "XT", "GP"}
+    bottom_pins = {"VBN", "EBB", "EDB", "XB", "GN"}
+    bus = {net: 0.55 + 0.75 * k for k, names in enumerate(columns) for net in names.split()}
+    for (net, y), xs in sorted(links.items()):
+        if net in bus:
+            xs = xs + [bus[net]]
+            via(cell, bus[net], y, "Metal2", "Metal3")
+        wire(cell, "Metal2", [(min(xs), y), (max(xs), y)])
+    pins = {}
+    for net, x in bus.items():
+        ys = [y for (name, y) in links if name == net]
+        low, high = min(ys) - 0.145, max(ys) + 0.145
+        half_width = 0.15
+        if net in top_pins:
+            high, half_width = height, 0.25
+        if net in bottom_pins:
+            low, half_width = 0.0, 0.25
+        rect(cell, "Metal3", (x - half_width, low, x + half_width, high))
+        if net in top_pins:
+            pins[net] = (x - 0.25, height - 1.0, x + 0.25, height)
+        if net in bottom_pins:
+            pins[net] = (x - 0.25, 0.0, x + 0.25, 1.0)
+    pins["ED"] = (bus["VFP"] - 0.25, height - 1.0, bus["VFP"] + 0.25, height)
+
+    # PORTS
+    port(cell, "Metal1", vdd_rail, "VDD")
+    port(cell, "Metal1", vddo_rail, "VDDO")
+    port(cell, "Metal1", vss_rail, "VSS")
+    port(cell, "Metal1", vsso_rail, "VSSO")
+    for net, box in pins.items():
+        port(cell, "Metal3", box, net)
+    port(cell, "Metal3", (trunk.left, 0.0, trunk.right, 1.0), "OUT")
+    return cell
+
+
 # MAIN
 
-DRAWINGS = {"ishp_lvlshift": draw_ishp_lvlshift}
+DRAWINGS = {"ishp_lvlshift": draw_ishp_lvlshift, "ishp_bias": draw_ishp_bias, "ishp_input": draw_ishp_input,
+            "ishp_driver": draw_ishp_driver}
 
 
 def main(name):

@@ -51,6 +51,12 @@ def powerdown(folder):
     show("idd_off_ua", 1e6 * sum(supply_draw(data, ("i(vdd)", "i(vddo)", "i(vddd)"))))
 
 
+def shortcircuit(folder):
+    data = m.read_table(os.path.join(folder, "shortcircuit.txt"))
+    t = m.column(data, "time")
+    show("isc_ma", 1e3 * abs(m.mean_over(t, m.column(data, "i(vshort)"), t[-1] - 2e-6, t[-1])))
+
+
 def offset(folder):
     data = m.read_table(os.path.join(folder, "offset.txt"))
     t = m.column(data, "time")
@@ -169,7 +175,7 @@ def lvlshift(folder):
     show("y_novddd_mv", 1e3 * np.max(out[t > lost + 1e-6]))
 
 
-BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "offset": offset, "loop": loop, "gain": gain,
+BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "shortcircuit": shortcircuit, "offset": offset, "loop": loop, "gain": gain,
            "linearity": linearity, "psrr": psrr, "wake": wake,
            "function": function, "sequence": sequence,
            "lvlshift": lvlshift}

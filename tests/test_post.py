@@ -64,6 +64,22 @@ def test_powerdown_needs_every_supply(tmp_path):
         post.powerdown(str(tmp_path))
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_shortcircuit_magnitude_at_the_end(tmp_path, capsys, sign):
+    t = np.linspace(0, 8e-6, 81)
+    current = sign * np.where(t < 5e-6, 30e-3, 15e-3)
+    write_table(tmp_path / "shortcircuit.txt", ["time", "i(vshort)"], [t, current])
+    post.shortcircuit(str(tmp_path))
+    assert figures(capsys)["isc_ma"] == pytest.approx(15.0)
+
+
+def test_shortcircuit_needs_the_probe(tmp_path):
+    t = np.linspace(0, 8e-6, 81)
+    write_table(tmp_path / "shortcircuit.txt", ["time", "i(vdd)"], [t, np.zeros_like(t)])
+    with pytest.raises(post.m.MeasurementError):
+        post.shortcircuit(str(tmp_path))
+
+
 @pytest.mark.parametrize("offset", [2e-3, -1e-3])
 def test_offset_sign(tmp_path, capsys, offset):
     t = np.linspace(0, 10e-6, 101)

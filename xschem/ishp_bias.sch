@@ -19,7 +19,7 @@ C {opin.sym} -400 440 0 0 {name=p12 lab=VCP}
 C {opin.sym} -400 480 0 0 {name=p13 lab=BG}
 C {opin.sym} -400 520 0 0 {name=p14 lab=BIAS_OK}
 T {REFERENCE} -40 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=8u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=8u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=NMIR}
 C {lab_pin.sym} 20 -30 0 1 {name=l16 sig_type=std_logic lab=NC0}
 C {lab_pin.sym} 20 30 0 1 {name=l17 sig_type=std_logic lab=VSS}
@@ -32,19 +32,19 @@ C {lab_pin.sym} 20 190 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 160 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {gives the bench source a path in power-down} 150 150 0 0 0.2 0.2 {}
 T {NMOS MIRRORS} 660 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MB1 l=8u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MB1 l=8u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=l23 sig_type=std_logic lab=NMIR}
 C {lab_pin.sym} 720 -30 0 1 {name=l24 sig_type=std_logic lab=NC1}
 C {lab_pin.sym} 720 30 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {10 uA into the PMOS master diode} 850 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 160 0 0 {name=MB2 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 160 0 0 {name=MB2 l=8u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 160 0 0 {name=l27 sig_type=std_logic lab=NMIR}
 C {lab_pin.sym} 720 130 0 1 {name=l28 sig_type=std_logic lab=NC2}
 C {lab_pin.sym} 720 190 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 160 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {5 uA into the PMOS cascode diode} 850 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 320 0 0 {name=MB3 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 320 0 0 {name=MB3 l=8u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 320 0 0 {name=l31 sig_type=std_logic lab=NMIR}
 C {lab_pin.sym} 720 290 0 1 {name=l32 sig_type=std_logic lab=NC3}
 C {lab_pin.sym} 720 350 0 1 {name=l33 sig_type=std_logic lab=VSS}

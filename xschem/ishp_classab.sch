@@ -17,13 +17,13 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=DRVB}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=EB}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=EBB}
 T {VFN STACK} -40 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSP l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSP l=4u w=19u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=VFN}
 C {lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
 T {5 uA stack current} 150 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MRAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MRAN l=1u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l15 sig_type=std_logic lab=VFN}
 C {lab_pin.sym} 20 130 0 1 {name=l16 sig_type=std_logic lab=VFN}
 C {lab_pin.sym} 20 190 0 1 {name=l17 sig_type=std_logic lab=NS}
@@ -42,39 +42,39 @@ C {lab_pin.sym} 720 -30 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 30 0 1 {name=l25 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 720 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {replica of the output PMOS, ratio 12} 850 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 160 0 0 {name=MRAP l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 160 0 0 {name=MRAP l=1u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 160 0 0 {name=l27 sig_type=std_logic lab=VFP}
 C {lab_pin.sym} 720 130 0 1 {name=l28 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 720 190 0 1 {name=l29 sig_type=std_logic lab=VFP}
 C {lab_pin.sym} 720 160 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {replica of XMAP at two thirds of its width, both wells on VDD} 850 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 320 0 0 {name=MSN l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 320 0 0 {name=MSN l=8u w=9.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 320 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 290 0 1 {name=l32 sig_type=std_logic lab=VFP}
 C {lab_pin.sym} 720 350 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {5 uA stack current} 850 310 0 0 0.2 0.2 {}
 T {FLOATING CURRENT SOURCE} 1360 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MFP l=1u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MFP l=1u w=9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l35 sig_type=std_logic lab=VFP}
 C {lab_pin.sym} 1420 -30 0 1 {name=l36 sig_type=std_logic lab=XT}
 C {lab_pin.sym} 1420 30 0 1 {name=l37 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1420 0 0 1 {name=l38 sig_type=std_logic lab=VDD}
 T {copy of XMAP, mirrors the right branch} 1550 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 160 0 0 {name=MFN l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 160 0 0 {name=MFN l=1u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 160 0 0 {name=l39 sig_type=std_logic lab=VFN}
 C {lab_pin.sym} 1420 130 0 1 {name=l40 sig_type=std_logic lab=XT}
 C {lab_pin.sym} 1420 190 0 1 {name=l41 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1420 160 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {copy of XMAN} 1550 150 0 0 0.2 0.2 {}
 T {FLOATING CLASS-AB PAIR} 2060 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MAP l=1u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MAP l=1u w=9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l43 sig_type=std_logic lab=FPG}
 C {lab_pin.sym} 2120 -30 0 1 {name=l44 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2120 30 0 1 {name=l45 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2120 0 0 1 {name=l46 sig_type=std_logic lab=VDD}
 T {7.5 uA, same L as the output devices} 2250 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 160 0 0 {name=MAN l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 160 0 0 {name=MAN l=1u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 160 0 0 {name=l47 sig_type=std_logic lab=FNG}
 C {lab_pin.sym} 2120 130 0 1 {name=l48 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2120 190 0 1 {name=l49 sig_type=std_logic lab=GN}

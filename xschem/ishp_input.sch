@@ -20,13 +20,13 @@ C {iopin.sym} -400 480 0 0 {name=p13 lab=GN}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=EB}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=EBB}
 T {N PAIR} -40 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 20 -30 0 1 {name=l15 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 20 30 0 1 {name=l16 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 20 0 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {64 um2 for 1.2 mV sigma, moderate inversion at 5 uA} 150 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MN2 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MN2 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l18 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 130 0 1 {name=l19 sig_type=std_logic lab=TR}
 C {lab_pin.sym} 20 190 0 1 {name=l20 sig_type=std_logic lab=SN}

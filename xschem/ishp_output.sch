@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=VDDO}
 C {lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=VDDO}
 T {60 uA at gm/Id 9.5, 12 times XMRP} 150 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MN l=1u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MN l=1u w=30u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l17 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 190 0 1 {name=l19 sig_type=std_logic lab=VSSO}
