@@ -11,7 +11,7 @@ DRAWN := ishp_core ishp_lvlshift
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift
 
-.PHONY: all setup netlists layout lvs ctrl test unit signoff pending crossings clean $(BENCHES)
+.PHONY: all setup netlists layout picture lvs ctrl test unit signoff pending crossings clean $(BENCHES)
 
 all: netlists layout lvs ctrl
 
@@ -33,6 +33,12 @@ $(BUILD)/gds/%.gds: layout/ishp_core.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd cell=$* -r $<
 	@test -s $@
+
+# PICTURE OF THE MACRO FOR THE DOCUMENTS
+picture: doc/ishp_core_layout.png
+
+doc/ishp_core_layout.png: $(BUILD)/gds/ishp_core.gds layout/render.py
+	$(KLAYOUT) -rd gds=$< -rd out=$@ -r layout/render.py
 
 # LVS REFERENCE: THE LEAVES UNDER THE TOP, WITHOUT WIRE LOADS
 lvs: $(BUILD)/lvs/ishp_core.spice

@@ -134,7 +134,9 @@ figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7` (and 3.6) and 
      - costs robustness
      - Minimum switches on EB and EBB give every such node a rail. SN is pulled to VDD and SP to VSS,
        which holds both input pairs off at any input level with no current path. NR is tied to DRV
-       while ED is low. The shunt is gone from the simulation options. The VDDD-side nodes a_inv and
+       while ED is low. The eight switches of the input stage are weak (w 0.5 um, l 2 um), because
+       a strong one kicked GP through the drawn bus when the bias was switched off. The shunt is gone
+       from the simulation options. The VDDD-side nodes a_inv and
        a_buf sit between devices whose terminals are all at 0 V while VDDD is absent, so they need no
        switch.
      - operating point of every bench at every corner without the shunt (one loop case, ss_cold,
@@ -151,6 +153,13 @@ figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7` (and 3.6) and 
        tt moves from 57.5 and 62.2 uA (2.7 and 3.6 V) to 57.6 and 61.7 uA. PSRR at 1 kHz stays at
        66.6 dB at ss_hot, because it is set by the signal path, not by the bias mirrors.
      - iq, psrr and wake (restart from power-down) at every corner
+   * - R15
+     - The d_cosim bridge and the enable sources drive the level-shifter inputs as ideal sources, and
+       BIAS_OK sees no load.
+     - bench realism
+     - Not done yet. The kit's standard-cell buffer on VDDD is to drive each shifter input, and a
+       standard-cell input is to load BIAS_OK, in every deck that runs the sequencer.
+     - listed in signoff/pending
    * - R16
      - Iq rests on the matching of the replica stacks against the output and floating devices, but only
        the offset had a mismatch run.
@@ -164,4 +173,13 @@ figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7` (and 3.6) and 
      - Every NMOS bulk is VSS. The loop's PMOS (XMRP, XMRAP, XMFP, XMAP) share one n-well on VDD, and
        the body effect stays matched across the loop because XMRAP and XMAP both sit one Vsg below VDD.
        XMP keeps its own well on VDDO beside them, in the same orientation.
-     - LVS of the drawn core (listed in signoff/pending until it runs)
+     - LVS of the drawn core in signoff/ishp_core.toml
+   * - R18
+     - Drawn dummies are extra devices against a schematic that has none, and a dummy sharing diffusion
+       with a pair device is never a shorted one.
+     - blocks LVS
+     - Every dummy is drawn with gate, source, drain and bulk on one net (VDD, VDDO, VSS or the P pair's
+       well SP). Where a dummy shares a diffusion column, that column is already on the dummy's net (the
+       VDDO sources of XMP, the VSS ends of the mirror rows). LVS drops such shorted devices, so the
+       schematics carry no dummies.
+     - LVS of the drawn core

@@ -212,6 +212,24 @@ def wire(cell, metal, points, width=None):  # Manhattan path through (x, y) poin
     return boxes
 
 
+def via_field(cell, box, bottom="Metal1", top="Metal2"):  # box filled with cuts at every level, its metals drawn; returns cuts per level
+    # Rows are 0.48 um apart, so that an array of more than three rows and columns keeps V*.b1
+    size, pitch, rise = 0.19, 0.41, 0.48
+    columns = int((box.width() - 0.1 - size) / pitch + 1e-6) + 1
+    rows = int((box.height() - 0.1 - size) / rise + 1e-6) + 1
+    left = snap(box.center().x - ((columns - 1) * pitch + size) / 2)
+    low = snap(box.center().y - ((rows - 1) * rise + size) / 2)
+    first, last = METALS.index(bottom), METALS.index(top)
+    for metal in METALS[first:last + 1]:
+        rect(cell, metal, box)
+    for metal in METALS[first:last]:
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, low + j * rise
+                rect(cell, CUT_ABOVE[metal], (x, y, x + size, y + size))
+    return columns * rows
+
+
 def centre(box):  # centre of a box as an (x, y) point
     return box.center().x, box.center().y
 
@@ -750,7 +768,7 @@ def draw_ishp_input(layout):
     SINK = (40.0, 8.0, 4)          # XMS1 XMS2, half of each device per row
     CASCODE_P = (20.0, 1.0, 2)     # XMC1 XMC2
     CASCODE_N = (10.0, 1.0, 1)     # XMK1 XMK2
-    SWITCH = (1.0, 0.5, 1)         # the eight power-down switches
+    SWITCH = (0.5, 2.0, 1)         # the eight power-down switches, weak
 
     GAP = 0.5                      # Activ to Activ beside a dummy
     ROW_GAP = 1.6                  # Activ to Activ of two rows whose gate straps face each other
@@ -1310,7 +1328,8 @@ def draw_ishp_driver(layout):
     middle = height / 2
     mim_gap = 4.0                  # between the two MIMs, room for the plate exits
     exits = (16.0, 20.0)           # x of the XCCP and XCCN plate exits, apart by TopMetal1 spacing
-    out_width = 3.0
+    out_width = 12.0               # OUT band through the right edge, Metal3
+    bridge = 3.0                   # Metal5 bridge between the capacitor plates
 
     p_top = height - 2 * rail - rail_gap - 2.4   # source side of the PMOS row
     n_top = 2 * rail + rail_gap + 5.1            # gate side of the NMOS row
@@ -1413,7 +1432,8 @@ def draw_ishp_driver(layout):
     # XMP sources, their dummies and the clamp into the VDDO rail
     for strip in xmp.source + [vddo_dummies[0].source[0], vddo_dummies[1].drain[0], xmcp.source[0]]:
         extend(strip, vddo_rail.bottom)
-    rect(cell, "Metal1", (vddo_dummies[0].source[0].left, p_top + 0.18, xmcp.source[0].right, vddo_rail.bottom))
+    vddo_bar = rect(cell, "Metal1", (vddo_dummies[0].source[0].left, p_top + 0.18, xmcp.source[0].right,
+                                     vddo_rail.bottom))
 
     # XMP drains on Metal1 and Metal2, gate and clamp on GP
     out_high = sd_strap(cell, xmp, "drain", "bottom", 2.0)
@@ -1489,10 +1509,12 @@ def draw_ishp_driver(layout):
     link("NS", over["NS"], *top_end(xmrn.drain[0]))
 
     # XMN sources and the clamp into the VSSO rail
+    vsso_bars = []
     for mos in xmn:
         for strip in mos.source:
             extend(strip, vsso_rail.top)
-        rect(cell, "Metal1", (mos.source[0].left, vsso_rail.top, mos.source[-1].right, mos.active.bottom - 0.18))
+        vsso_bars.append(rect(cell, "Metal1", (mos.source[0].left, vsso_rail.top, mos.source[-1].right,
+                                               mos.active.bottom - 0.18)))
     extend(xmcn.source[0], vsso_rail.top)
 
     # XMN drains on Metal1 and Metal2, gates and clamp on GN
@@ -1561,11 +1583,27 @@ def draw_ishp_driver(layout):
     via(cell, vss_strap, vss_rail.center().y, "Metal1", "Metal3", cuts=(1, 3))
     wire(cell, "Metal3", [(vss_strap, n_tap_y), (vss_strap, vss_rail.center().y)], 0.5)
 
-    # Metal2 over every rail, tied down every 2 um away from the strap stacks
-    for box, strap in ((vdd_rail, vdd_strap), (vddo_rail, None), (vsso_rail, None), (vss_rail, vss_strap)):
+    # OUTPUT SUPPLY BANDS
+    # VDDO and VSSO leave on Metal3 bands over the source bars, through the top and bottom edges. Via
+    # fields over the bars and rails lift the source current straight into the bands, so the rails
+    # carry it only across their own height.
+    vddo_band = rect(cell, "Metal3", (vddo_bar.left, vddo_bar.bottom, vddo_bar.right, height))
+    via_field(cell, pya.DBox(vddo_bar.left, vddo_bar.bottom, vddo_bar.right, vddo_rail.top), "Metal1", "Metal3")
+    vsso_band = rect(cell, "Metal3", (vsso_bars[0].left, 0.0, vsso_bars[-1].right, vsso_bars[0].top))
+    via_field(cell, pya.DBox(vsso_band.left, vsso_rail.bottom, vsso_band.right, vsso_rail.top), "Metal1", "Metal3")
+    # Metal2 on the bars stops clear of the VSS track that runs under the XMN row
+    island_low = under["VSS"] + WIDTH["Metal2"] / 2 + 0.25
+    for bar in vsso_bars:
+        via_field(cell, pya.DBox(bar.left, island_low, bar.right, bar.top), "Metal1", "Metal3")
+
+    # Metal2 over every rail, tied down every 2 um away from the strap stacks and the via fields
+    for box, keep_out in ((vdd_rail, (vdd_strap - 1.0, vdd_strap + 1.0)),
+                          (vddo_rail, (vddo_band.left - 0.5, vddo_band.right + 0.5)),
+                          (vsso_rail, (vsso_band.left - 0.5, vsso_band.right + 0.5)),
+                          (vss_rail, (vss_strap - 1.0, vss_strap + 1.0))):
         for k in range(int((width - 1.0) / 2.0) + 1):
             x = 0.5 + 2.0 * k
-            if strap is None or abs(x - strap) > 1.0:
+            if not keep_out[0] <= x <= keep_out[1]:
                 via(cell, x, box.center().y, "Metal1", "Metal2", cuts=(1, 3))
 
     # MILLER BRANCHES
@@ -1589,16 +1627,16 @@ def draw_ishp_driver(layout):
         link(ends, far.center().y, x, far.center().y)
 
     # OUT
-    # One Metal3 trunk joins both drain straps, the capacitor plates (through a Metal5 bridge in the
-    # gap) and the pin on the bottom edge.
+    # One Metal3 trunk covers both drain straps over their whole length, with via fields along them,
+    # so a drain strip's current rises where it lands. The trunk joins the capacitor plates through a
+    # Metal5 bridge in the gap and leaves through the right edge.
     out_x = xmn[1].drain[1].center().x
-    trunk = rect(cell, "Metal3", (out_x - out_width / 2, 0, out_x + out_width / 2, out_high.top))
-    for strap, strips in ((out_high, xmp.drain), (out_low, xmn[0].drain + xmn[1].drain)):
-        via(cell, out_x, strap.center().y, "Metal1", "Metal3", cuts=(7, 3))
-        for strip in strips:
-            if abs(strip.center().x - out_x) > out_width / 2 + 0.3:
-                via(cell, strip.center().x, strap.center().y, "Metal1", "Metal2", cuts=(1, 4))
-    rect(cell, "Metal5", (out_x - out_width / 2, plate_n.top - 0.1, out_x + out_width / 2, plate_p.bottom + 0.1))
+    trunk = rect(cell, "Metal3", (min(out_low.left, out_high.left), out_low.bottom,
+                                  max(out_low.right, out_high.right), out_high.top))
+    for strap in [out_high] + straps:
+        via_field(cell, strap, "Metal1", "Metal3")
+    out_exit = rect(cell, "Metal3", (trunk.left, middle - out_width / 2, width, middle + out_width / 2))
+    rect(cell, "Metal5", (out_x - bridge / 2, plate_n.top - 0.1, out_x + bridge / 2, plate_p.bottom + 0.1))
     via(cell, out_x, middle, "Metal3", "Metal5", cuts=(3, 3))
 
     # TRACKS AND BUS
@@ -1631,19 +1669,195 @@ def draw_ishp_driver(layout):
 
     # PORTS
     port(cell, "Metal1", vdd_rail, "VDD")
-    port(cell, "Metal1", vddo_rail, "VDDO")
     port(cell, "Metal1", vss_rail, "VSS")
-    port(cell, "Metal1", vsso_rail, "VSSO")
+    port(cell, "Metal3", (vddo_band.left, height - 1.0, vddo_band.right, height), "VDDO")
+    port(cell, "Metal3", (vsso_band.left, 0.0, vsso_band.right, 1.0), "VSSO")
     for net, box in pins.items():
         port(cell, "Metal3", box, net)
-    port(cell, "Metal3", (trunk.left, 0.0, trunk.right, 1.0), "OUT")
+    port(cell, "Metal3", (width - 1.0, out_exit.bottom, width, out_exit.top), "OUT")
+    return cell
+
+
+# DRAW ISHP_CORE
+#
+# Left to right: the bias with both level shifters stacked above it, the input pairs and the driver,
+# VSS rails on one line. Signal pins drop on Metal3 into a channel under all leaves or one over the
+# driver, where every net has a Metal4 track, and Metal5 runs between the channels and out of the
+# level shifters. The left margin holds the VDDD and VSS spines of the shifters. VDD straps rise on
+# Metal3 to a bus along the top edge, and OUT, VDDO and VSSO extend the driver's Metal3 bands to the
+# right, top and bottom edges.
+
+def leaf_ports(leaf):  # name -> pin box of every labelled port of a leaf
+    layout = leaf.layout()
+    ports = {}
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        boxes = [shape.dbox for shape in leaf.shapes(layer(layout, metal, PIN)).each() if shape.is_box()]
+        for shape in leaf.shapes(layer(layout, metal, LABEL)).each():
+            if shape.is_text():
+                spot = pya.DPoint(shape.dtext.x, shape.dtext.y)
+                ports[shape.dtext.string] = next(box for box in boxes if box.contains(spot))
+    return ports
+
+
+def draw_ishp_core(layout):
+    shifter = draw_ishp_lvlshift(layout)
+    bias = draw_ishp_bias(layout)
+    inputs = draw_ishp_input(layout)
+    driver = draw_ishp_driver(layout)
+    cell = layout.create_cell("ishp_core")
+
+    pitch = 0.6                    # Metal4 tracks
+    margin = 5.0                   # left of the bias, for the spines
+    gap = 2.0                      # bias, input pairs and driver
+    stack_gap = 3.0                # bias and shifters, for NBL.c between their buried layers
+    spine_vddd, spine_vss = 1.0, 3.0
+    low_nets = ["VDDD", "EB", "EBB", "EDB", "VBNT", "VBN", "VCN", "XB", "GN"]
+    high_nets = ["VBPT", "VBP", "VCP", "BG", "EB", "ED", "XT", "GP"]
+    # VDD straps at these offsets into each leaf miss the leaf's own Metal3
+    strap_x = {"bias": 106.5, "input": 9.0, "driver": 25.0}
+
+    low_y = {net: 1.2 + pitch * k for k, net in enumerate(low_nets)}
+    base = low_y[low_nets[-1]] + 1.0
+
+    def place(leaf, x, y):
+        offset = pya.DVector(x, y)
+        cell.insert(pya.DCellInstArray(leaf.cell_index(), pya.DTrans(offset)))
+        ports = {name: box.moved(offset) for name, box in leaf_ports(leaf).items()}
+        return ports, leaf.dbbox().moved(offset)
+
+    # PLACEMENT
+    bias_pins, bias_box = place(bias, margin, base)
+    input_pins, input_box = place(inputs, bias_box.right + gap, base)
+    driver_pins, driver_box = place(driver, input_box.right + gap, base)
+    first, first_box = place(shifter, margin, bias_box.top + stack_gap)       # EN_BIAS
+    second, second_box = place(shifter, margin, first_box.top + stack_gap)    # EN_DRIVE
+
+    high_y = {net: driver_box.top + 1.0 + pitch * k for k, net in enumerate(high_nets)}
+    height = high_y[high_nets[-1]] + 3.0
+    right = driver_box.right + 0.6
+    low_x = {net: [] for net in low_nets}
+    high_x = {net: [] for net in high_nets}
+
+    # SIGNAL PINS INTO THE CHANNELS
+    def drop(pin, net):
+        x = pin.center().x
+        if pin.center().y > base + 1.0:
+            wire(cell, "Metal3", [(x, pin.top), (x, high_y[net])])
+            via(cell, x, high_y[net], "Metal3", "Metal4")
+            high_x[net].append(x)
+        else:
+            wire(cell, "Metal3", [(x, pin.bottom), (x, low_y[net])])
+            via(cell, x, low_y[net], "Metal3", "Metal4")
+            low_x[net].append(x)
+
+    for net in ("EBB", "EB", "VDDD", "VBPT", "VBP", "VCP", "BG"):
+        drop(bias_pins[net], net)
+    for net in ("VBN", "VCN", "VBNT", "EBB", "XB", "GN", "VCP", "VBPT", "EB", "XT", "GP"):
+        drop(input_pins[net], net)
+    for net in ("VBN", "EBB", "EDB", "XB", "GN", "VBP", "EB", "BG", "XT", "GP", "ED"):
+        drop(driver_pins[net], net)
+
+    # METAL5 RISERS
+    # The bias lines for the bottom pins of the input pairs rise one um over the bias and come down on
+    # Metal5 across it. The shifter outputs leave their Metal2 tracks on stacks to Metal5.
+    def riser(x, y, bottom, low=None, high=None):
+        via(cell, x, y, bottom, "Metal5")
+        ends = [y]
+        for net, tracks, xs in ((low, low_y, low_x), (high, high_y, high_x)):
+            if net:
+                via(cell, x, tracks[net], "Metal4", "Metal5")
+                xs[net].append(x)
+                ends.append(tracks[net])
+        wire(cell, "Metal5", [(x, min(ends)), (x, max(ends))])
+
+    for net in ("VBNT", "VBN", "VCN"):
+        pin = bias_pins[net]
+        x = pin.center().x
+        wire(cell, "Metal3", [(x, pin.top), (x, pin.top + 1.0)])
+        riser(x, pin.top + 1.0, "Metal3", low=net)
+    # A stack close to the via pad at a track end would leave a Metal2 notch (M2.b), so the risers
+    # stand well inside the tracks.
+    riser(first["Y"].left + 1.0, first["Y"].center().y, "Metal2", low="EB", high="EB")
+    riser(first["YB"].right - 1.8, first["YB"].center().y, "Metal2", low="EBB")
+    riser(second["Y"].left + 2.0, second["Y"].center().y, "Metal2", high="ED")
+    riser(second["YB"].right - 0.8, second["YB"].center().y, "Metal2", low="EDB")
+
+    # SHIFTER SUPPLIES
+    # VDDD and VSS of both shifters reach spines in the left margin. Each VDD rail drops on Metal1 to the
+    # VDD rail below it, which is the bias rail or the tap rail of M11 across the top of the lower shifter.
+    vss_rail = bias_pins["VSS"]
+    rect(cell, "Metal1", (0.0, vss_rail.bottom, vss_rail.left + 1.0, vss_rail.top))
+    vss_port = rect(cell, "Metal2", (0.0, vss_rail.bottom, vss_rail.left + 1.0, vss_rail.top))
+    via(cell, spine_vss, vss_rail.center().y, "Metal2", "Metal3", cuts=(2, 3))
+    via(cell, spine_vddd, low_y["VDDD"], "Metal3", "Metal4", cuts=(2, 1))
+    low_x["VDDD"].append(spine_vddd)
+    top_rail = max((shape.dbox for shape in shifter.shapes(layer(layout, "Metal1")).each() if shape.is_box()),
+                   key=lambda box: box.top)
+    below = [bias_pins["VDD"], top_rail.moved(pya.DVector(first_box.left, first_box.bottom))]
+    for pins, rail in zip((first, second), below):
+        vddd, vss, vdd = pins["VDDD"], pins["VSS"], pins["VDD"]
+        rect(cell, "Metal1", (spine_vddd - 0.5, vddd.bottom, vddd.left + 0.5, vddd.top))
+        via(cell, spine_vddd, vddd.center().y, "Metal1", "Metal3", cuts=(1, 2))
+        via(cell, vss.center().x, vss.center().y, "Metal1", "Metal2", cuts=(2, 2))
+        wire(cell, "Metal2", [(spine_vss, vss.center().y), (vss.center().x, vss.center().y)], 0.5)
+        via(cell, spine_vss, vss.center().y, "Metal2", "Metal3", cuts=(2, 1))
+        rect(cell, "Metal1", (vdd.left + 1.0, rail.center().y, vdd.left + 3.0, vdd.center().y))
+    wire(cell, "Metal3", [(spine_vddd, low_y["VDDD"]), (spine_vddd, second["VDDD"].center().y)], 1.0)
+    wire(cell, "Metal3", [(spine_vss, vss_rail.center().y), (spine_vss, second["VSS"].center().y)], 1.0)
+
+    # VSS RAILS BRIDGED ACROSS THE GAPS
+    for left, right_rail in ((bias_pins["VSS"], input_pins["VSS"]), (input_pins["VSS"], driver_pins["VSS"])):
+        span = (left.right - 0.5, max(left.bottom, right_rail.bottom), right_rail.left + 0.5,
+                min(left.top, right_rail.top))
+        rect(cell, "Metal1", span)
+        rect(cell, "Metal2", span)
+
+    # VDD STRAPS AND BUS
+    bus = rect(cell, "Metal2", (bias_box.left + strap_x["bias"] - 1.0, height - 2.0,
+                                driver_box.left + strap_x["driver"] + 1.0, height))
+    for rail, box, name in ((bias_pins["VDD"], bias_box, "bias"), (input_pins["VDD"], input_box, "input"),
+                            (driver_pins["VDD"], driver_box, "driver")):
+        x = box.left + strap_x[name]
+        wire(cell, "Metal3", [(x, rail.center().y), (x, bus.center().y)], 2.0)
+        via(cell, x, rail.center().y, "Metal2", "Metal3", cuts=(4, 3))
+        via(cell, x, bus.center().y, "Metal2", "Metal3", cuts=(4, 3))
+
+    # TRACKS
+    for tracks, xs in ((low_y, low_x), (high_y, high_x)):
+        for net, y in tracks.items():
+            wire(cell, "Metal4", [(min(xs[net]), y), (max(xs[net]), y)])
+
+    # MACRO PORTS
+    port(cell, "Metal2", vss_port, "VSS")
+    port(cell, "Metal2", bus, "VDD")
+    out = driver_pins["OUT"]
+    rect(cell, "Metal3", (out.left, out.bottom, right, out.top))
+    port(cell, "Metal3", (right - 1.0, out.bottom, right, out.top), "OUT")
+    vddo = driver_pins["VDDO"]
+    rect(cell, "Metal3", (vddo.left, vddo.bottom, vddo.right, height))
+    port(cell, "Metal3", (vddo.left, height - 1.0, vddo.right, height), "VDDO")
+    vsso = driver_pins["VSSO"]
+    rect(cell, "Metal3", (vsso.left, 0.0, vsso.right, vsso.top))
+    port(cell, "Metal3", (vsso.left, 0.0, vsso.right, 1.0), "VSSO")
+    for net in ("FB", "IN"):
+        pin = input_pins[net]
+        rect(cell, "Metal3", (pin.left, pin.bottom, pin.right, height))
+        port(cell, "Metal3", (pin.left, height - 1.0, pin.right, height), net)
+    for net in ("IBIAS", "VDDD", "BIAS_OK"):
+        pin = bias_pins[net]
+        rect(cell, "Metal3", (pin.left, 0.0, pin.right, pin.top))
+        port(cell, "Metal3", (pin.left, 0.0, pin.right, 1.0), net)
+    for pins, net in ((first, "EN_BIAS"), (second, "EN_DRIVE")):
+        pin = pins["A"]
+        rect(cell, "Metal2", (0.0, pin.bottom, pin.left + 0.4, pin.top))
+        port(cell, "Metal2", (0.0, pin.bottom, 1.0, pin.top), net)
     return cell
 
 
 # MAIN
 
 DRAWINGS = {"ishp_lvlshift": draw_ishp_lvlshift, "ishp_bias": draw_ishp_bias, "ishp_input": draw_ishp_input,
-            "ishp_driver": draw_ishp_driver}
+            "ishp_driver": draw_ishp_driver, "ishp_core": draw_ishp_core}
 
 
 def main(name):

@@ -108,49 +108,49 @@ C {lab_pin.sym} 2120 510 0 1 {name=l68 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 2120 480 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {cascode, 15 uA} 2250 470 0 0 0.2 0.2 {}
 T {POWER-DOWN} 2760 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPDX l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPDX l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 0 0 0 {name=l70 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 2820 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 30 0 1 {name=l72 sig_type=std_logic lab=XT}
 C {lab_pin.sym} 2820 0 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {minimum switch, turns the mirror off} 2950 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 160 0 0 {name=MPDL l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak switch, turns the mirror off slowly} 2950 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 160 0 0 {name=MPDL l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 160 0 0 {name=l74 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 2820 130 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 190 0 1 {name=l76 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 2820 160 0 1 {name=l77 sig_type=std_logic lab=VDD}
-T {minimum switch} 2950 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 320 0 0 {name=MPDR l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak switch} 2950 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 320 0 0 {name=MPDR l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 320 0 0 {name=l78 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 2820 290 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 350 0 1 {name=l80 sig_type=std_logic lab=TR}
 C {lab_pin.sym} 2820 320 0 1 {name=l81 sig_type=std_logic lab=VDD}
-T {minimum switch} 2950 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 480 0 0 {name=MNDX l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak switch} 2950 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 480 0 0 {name=MNDX l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 480 0 0 {name=l82 sig_type=std_logic lab=EBB}
 C {lab_pin.sym} 2820 450 0 1 {name=l83 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 2820 510 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 480 0 1 {name=l85 sig_type=std_logic lab=VSS}
-T {minimum switch} 2950 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=MNDL l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak switch} 2950 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=MNDL l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 640 0 0 {name=l86 sig_type=std_logic lab=EBB}
 C {lab_pin.sym} 2820 610 0 1 {name=l87 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 2820 670 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 640 0 1 {name=l89 sig_type=std_logic lab=VSS}
-T {minimum switch} 2950 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 800 0 0 {name=MNDR l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak switch} 2950 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 800 0 0 {name=MNDR l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 800 0 0 {name=l90 sig_type=std_logic lab=EBB}
 C {lab_pin.sym} 2820 770 0 1 {name=l91 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 2820 830 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 800 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {minimum switch} 2950 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 960 0 0 {name=MPDN l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak switch} 2950 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 960 0 0 {name=MPDN l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 960 0 0 {name=l94 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 2820 930 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 990 0 1 {name=l96 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 2820 960 0 1 {name=l97 sig_type=std_logic lab=VDD}
 T {holds the N pair off at any input} 2950 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1120 0 0 {name=MNDP l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1120 0 0 {name=MNDP l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 1120 0 0 {name=l98 sig_type=std_logic lab=EBB}
 C {lab_pin.sym} 2820 1090 0 1 {name=l99 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 2820 1150 0 1 {name=l100 sig_type=std_logic lab=VSS}
