@@ -9,7 +9,7 @@ LEAVES := ishp_bias ishp_input ishp_classab ishp_output ishp_lvlshift
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := ishp_core ishp_lvlshift
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift
+BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit
 
 .PHONY: all setup netlists layout picture lvs ctrl test unit signoff pending crossings clean $(BENCHES)
 

@@ -23,29 +23,55 @@ uses cap_cmim with an rppd nulling resistor in each branch. An enable sequencer 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/ishpinbuffer.toml` on the schematic
-netlists with estimated wire loads, at the five corners of the specification (tt; ss_cold and ss_hot at
-2.7 V; ff_cold and sf_cold at 3.6 V). No figure is extracted yet, because the core is not drawn, and the
-model rows are not measured because the model does not exist yet.
+All figures below come from one run of `signoff run signoff/ishpinbuffer.toml` at the five corners of the
+specification (tt; ss_cold and ss_hot at 2.7 V; ff_cold and sf_cold at 3.6 V). Every transistor row is
+simulated on ishp_core as drawn and extracted by Magic (capacitance only), with the level shifter of the
+lvlshift bench extracted the same way. The model rows are not measured because the model does not exist
+yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output-stage quiescent current | 42 to 78 uA | 53.5 to 60.4 uA | ss_cold, tt | schematic |
-| 1 V step settling to 1 mV, rising | 3 us | 1.35 us | ss_hot | schematic |
-| 1 V step settling to 1 mV, falling | 3 us | 1.24 us | ss_hot | schematic |
-| Phase margin, three inputs, two loads | 55 deg | 71.5 deg | ff_cold, 30 pF alone, VDD/2 | schematic |
-| Open-loop DC gain into 10 kOhm | 70 dB | 84.2 dB | ss_hot | schematic |
-| Deviation from unity gain | 8 mV | 0.20 mV | ss_hot | schematic |
-| Input offset sigma, 40 samples | 3 mV | 1.37 mV | tt | schematic |
-| Supply current, 3.3 V, 27 C | 360 uA | 157.0 uA | tt | schematic |
-| Tracking error, whole IP through its sequence | 10 mV | 0.25 mV | ss_hot | schematic |
-| Wake from EN rising, 20 MHz clock | 10 us | 6.34 us | ss_hot | schematic |
-| Quiescent current within 15% (stretch) | 51 to 69 uA | 53.5 uA | ss_cold | schematic |
-| PSRR at 1 kHz (stretch) | 60 dB | 66.6 dB | ss_hot | schematic |
+| Output-stage quiescent current | 42 to 78 uA | 56.2 to 64.4 uA | ss_cold, ff_cold | extracted |
+| 1 V step settling to 1 mV, rising | 3 us | 1.35 us | ss_hot | extracted |
+| 1 V step settling to 1 mV, falling | 3 us | 1.23 us | ss_hot | extracted |
+| Phase margin, three inputs, two loads | 55 deg | 72.1 deg | ff_cold, 30 pF alone, VDD/2 | extracted |
+| Open-loop DC gain into 10 kOhm | 70 dB | 83.7 dB | ss_hot | extracted |
+| Deviation from unity gain | 8 mV | 0.21 mV | ss_hot | extracted |
+| Input offset sigma, 40 samples | 3 mV | 1.28 mV | tt | extracted |
+| Supply current, 3.3 V, 27 C | 360 uA | 156.9 uA | tt | extracted |
+| Tracking error, whole IP through its sequence | 10 mV | 0.26 mV | ss_hot | extracted |
+| Wake from EN rising, 20 MHz clock | 10 us | 6.40 us | ss_hot | extracted |
+| Quiescent current within 15% (stretch) | 51 to 69 uA | 64.4 uA | ff_cold | extracted |
+| PSRR at 1 kHz (stretch) | 60 dB | 66.6 dB | ss_hot | extracted |
 
-The project's own rows (sequences while disabled, ready after settling at 20 and 50 MHz, the level
-shifter, power-down current, Iq over 40 mismatch samples) are listed in signoff/ishpinbuffer.toml and were met in the same run. What is not built yet, and
-every unmet figure, is in signoff/pending, which the test command prints.
+The project's own rows are listed in signoff/ishpinbuffer.toml and were met in the same run. They cover
+the sequences while disabled, ready after settling at 20 and 50 MHz, the level shifter, the power-down
+current (at most 0.42 uA, sf_cold), Iq over 40 mismatch samples at tt (54.6 to 66.1 uA) and the output
+short-circuit current (16.0 mA at ff_cold, against the 20 mA that the output wires are drawn for). What is
+not built yet, and every unmet figure, is in signoff/pending, which the test command prints.
+
+## Layout
+
+![ishp_core](doc/ishp_core_layout.png)
+
+ishp_core is drawn by layout/ishp_core.py from the kit's PCells, with hand-written placement and wires,
+as one macro of 250.9 x 137.2 um (34428 um2). The bias cell with both level shifters above it is on the
+left, the input stage in the middle and the class-AB control with the output devices on the right, under
+the two Miller capacitors. Inter-block signals run in Metal4 channels below and above the cells, joined by
+Metal5. `signoff run signoff/ishp_core.toml` passes DRC (the kit's KLayout deck, without density and
+antenna rules) and LVS (Magic and netgen) and holds Iq of the extracted core at every corner.
+
+- Both input pairs are common-centroid in two rows (ABBA over BAAB), with dummies at every row end. The
+  folded-cascode mirror and the summing sinks are interdigitated, with their cascodes mirrored beside them.
+- The translinear loop is interdigitated in the rows of the output devices, in one orientation and at
+  L = 1 um. XMRP is one finger of XMP, and XMRN one finger of XMN in its middle. The loop PMOS share one
+  n-well on VDD beside the VDDO well of XMP.
+- Every NMOS bulk is VSS, and only VSS taps the substrate, so VSS and VSSO stay separate nets. Every dummy
+  has all of its terminals on one net, which LVS drops.
+- OUT, VDDO and VSSO are drawn for 20 mA at the kit's maximum current densities (11 years at 105 C). The
+  narrowest section is the 12 um Metal3 band that takes OUT to the right edge, and every via level on
+  these paths has more than 100 cuts.
+- The picture is made by `make picture` (layout/render.py) from the GDS that `make layout` writes.
 
 ## Ports of ishp_core
 
@@ -66,7 +92,7 @@ ishpinbuffer is ishp_core with FB tied to OUT.
 
 The main job runs the 1 V step at the typical corner and prints both settling times.
 The test command runs the unit tests of the measurements, prints the open items and runs `signoff run`
-on every configuration in signoff/ (about 7 minutes on 8 cores).
+on every configuration in signoff/ (about 14 minutes on 8 cores).
 
 ```
 make setup step
@@ -74,13 +100,16 @@ make test
 ```
 
 `make BENCH CORNER=NAME` runs any one bench at one corner (function, iq, step, loop, gain, linearity,
-offset, supply, wake, psrr, sequence, lvlshift).
+offset, supply, wake, psrr, sequence, lvlshift, powerdown, shortcircuit). `make crossings` runs the
+shortest bench of each block once at the crossings of the specification's ranges and writes
+doc/crossings.md.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-It also needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, the IHP SG13G2 PDK in
+It also needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, KLayout 0.30 with the
+kit's PCells, Magic and netgen (which signoff runs for LVS and extraction), the IHP SG13G2 PDK in
 $PDK_ROOT, GNU make, and Python 3 with NumPy and pytest.
 
 ## Repository
@@ -88,18 +117,22 @@ $PDK_ROOT, GNU make, and Python 3 with NumPy and pytest.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells ishp_bias, ishp_input, ishp_classab, ishp_output, ishp_lvlshift |
-| spice/ | hand-written tops ishp_core (with wire loads) and ishpinbuffer |
+| spice/ | hand-written tops ishp_core and ishpinbuffer |
+| layout/ | the KLayout script that draws ishp_core and its picture script |
 | rtl/ | ishp_ctrl, the enable sequencer |
 | tb/ | ngspice testbenches, the d_cosim harness and the measurement code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, and their input cases |
-| doc/ | design review table and notes on design failures |
+| signoff/ | sign-off configurations (ishpinbuffer of kind models, ishp_core of kind analog), the locked limits and the pending list |
+| tests/ | unit tests of the measurements, their input cases, and the planted faults |
+| doc/ | design review table, crossings, notes on design failures and the layout picture |
 
 ## Notes
 
 - In power-down every node of the bias, the folded cascode and the class-AB control is held at a rail
-  by a minimum switch, so the operating point needs no simulator shunt. The IP then draws at most
-  0.42 uA from VDD, VDDO and VDDD (powerdown bench, schematic, sf_cold). The 10 uA reference is shorted
-  to VSS while disabled, and should be switched off by its owner while the buffer is.
-- The real-number model, the logic bench and flow, the layout of ishp_core and the planted faults are
-  not built yet. They stand in signoff/pending.
+  by a switch, so the operating point needs no simulator shunt. The IP then draws at most 0.42 uA from
+  VDD, VDDO and VDDD (powerdown bench, extracted, sf_cold). The 10 uA reference is shorted to VSS while
+  disabled, and should be switched off by its owner while the buffer is.
+- The loop bench is the only one that starts fully enabled from DC. On the schematic its operating point
+  at ss_cold could fail because of the level shifter's no-VDDD detector; on the extracted core, which is
+  what is signed off, every case converges (doc/failures/enabled_operating_point.md).
+- The real-number model, the logic bench and flow, the logic fault and the circuit fault that moves a
+  model figure, review finding R15 and the datasheet are not built yet. They stand in signoff/pending.
