@@ -1375,6 +1375,22 @@ def draw_ishp_driver(layout):
         gate_strap(cell, mos, gate_side)
         return mos
 
+
+    def small_row(kind, devices, y, hanging, gate_side, rail, tracks, end):  # rail: (net, tap y)
+        x, placed = left, []
+        for name, size, source, gate, drain in devices:
+            mos = device(kind, size, x, y, hanging, gate_side)
+            for strip in mos.source:
+                if source == rail[0]:
+                    extend(strip, rail[1])
+                else:
+                    link(source, tracks[source], *end(strip))
+            for strip in mos.drain:
+                link(drain, tracks[drain], *end(strip))
+            link(gate, tracks[gate], *gate_end(mos))
+            placed.append(mos)
+            x = mos.active.right + gap
+        return placed
     def dummy(mos):  # gate, source and drain joined, so LVS drops it
         join_gate(mos, [mos.source[0], mos.drain[0]])
         return mos
@@ -1454,20 +1470,7 @@ def draw_ishp_driver(layout):
     p_tap_y = p2_top + 1.0
     p_low = p2_top - P_SOURCE[0] / P_SOURCE[2] - 1.1
     p_tracks = {net: p_low - k * pitch for k, net in enumerate(p_nets)}
-    x = left
-    p_small = []
-    for name, size, source, gate, drain in p_row:
-        mos = device("pmosHV", size, x, p2_top, True, "bottom")
-        for strip in mos.source:
-            if source == "VDD":
-                extend(strip, p_tap_y)
-            else:
-                link(source, p_tracks[source], *bottom_end(strip))
-        for strip in mos.drain:
-            link(drain, p_tracks[drain], *bottom_end(strip))
-        link(gate, p_tracks[gate], *gate_end(mos))
-        p_small.append(mos)
-        x = mos.active.right + gap
+    p_small = small_row("pmosHV", p_row, p2_top, True, "bottom", ("VDD", p_tap_y), p_tracks, bottom_end)
 
     # NMOS ROW
     # XMRN sits between the two halves of XMN, both with dummies at the ends, and the clamp XMCN
@@ -1538,20 +1541,7 @@ def draw_ishp_driver(layout):
     n_tap_y = n2_bottom - 1.0
     n_high = n2_bottom + N_SOURCE[0] / N_SOURCE[2] + 1.2
     n_tracks = {net: n_high + k * pitch for k, net in enumerate(n_nets)}
-    x = left
-    n_small = []
-    for name, size, source, gate, drain in n_row:
-        mos = device("nmosHV", size, x, n2_bottom, False, "top")
-        for strip in mos.source:
-            if source == "VSS":
-                extend(strip, n_tap_y)
-            else:
-                link(source, n_tracks[source], *top_end(strip))
-        for strip in mos.drain:
-            link(drain, n_tracks[drain], *top_end(strip))
-        link(gate, n_tracks[gate], *gate_end(mos))
-        n_small.append(mos)
-        x = mos.active.right + gap
+    n_small = small_row("nmosHV", n_row, n2_bottom, False, "top", ("VSS", n_tap_y), n_tracks, top_end)
 
     # TAPS, WELLS, IMPLANT AND THICK OXIDE
     vddo_well = [vddo_dummies[0].active.left - 0.62, p_top - finger - 0.62, xmcp.active.right + 0.62,
