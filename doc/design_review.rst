@@ -108,8 +108,9 @@ Review of the first circuit
 
 The first circuit met every binding row on the schematic. Its netlists, decks and a few waveforms were then
 read in the same way, and the findings below were fixed in the circuit before the core was drawn.
-Figures come from `signoff run signoff/ishpinbuffer.toml` on the schematic, and the before and after
-figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7` (and 3.6) and the psrr bench.
+Figures come from `signoff run signoff/ishpinbuffer.toml` on the extracted core unless a row says
+schematic, and the before and after figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7`
+(and 3.6) and the psrr bench.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +151,10 @@ figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7` (and 3.6) and 
        the IBIAS branch, XRBP in the VBPT branch) lifts the cascode gate 0.2 V above the mirror gate,
        so each mirror device sits at about 0.25 V. Every cascode gate comes from the forced input
        current, never from a branch that it cascodes. The IBIAS pin sits at 1.17 V at ss_cold. Iq at
-       tt moves from 57.5 and 62.2 uA (2.7 and 3.6 V) to 57.6 and 61.7 uA. PSRR at 1 kHz stays at
-       66.6 dB at ss_hot, because it is set by the signal path, not by the bias mirrors.
+       tt was 57.5 and 62.2 uA at 2.7 and 3.6 V before (schematic), 57.6 and 61.7 uA right after the
+       change (schematic), and is 57.5 and 62.3 uA on the extracted core after the later finger and
+       stack-source changes. PSRR at 1 kHz stays at 66.6 dB at ss_hot in all three, because it is set
+       by the signal path, not by the bias mirrors.
      - iq, psrr and wake (restart from power-down) at every corner
    * - R15
      - The d_cosim bridge and the enable sources drive the level-shifter inputs as ideal sources, and
@@ -164,7 +167,7 @@ figures of R14 from `signoff sim ... iq --corner tt --at vdd=2.7` (and 3.6) and 
      - Iq rests on the matching of the replica stacks against the output and floating devices, but only
        the offset had a mismatch run.
      - unshown
-     - 40-sample fixed-seed mismatch run of the iq bench at tt: 56.6 to 65.3 uA.
+     - 40-sample fixed-seed mismatch run of the iq bench at tt: 54.6 to 66.1 uA.
      - row iq_mismatch (every sample within 42 to 78 uA)
    * - R17
      - XMN and XMCN had their bulk on VSSO over one p-substrate, and the loop's PMOS sat on five bulk
