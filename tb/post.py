@@ -34,9 +34,13 @@ def step(folder):
     show("t_settle_fall_us", 1e6 * m.settle_time(t, out, fall, t[-1], SETTLE_TOLERANCE))
 
 
-def supply_draw(data, names):
+def final_mean(data, name):
     t = m.column(data, "time")
-    return [-m.mean_over(t, m.column(data, name), t[-1] - 2e-6, t[-1]) for name in names]
+    return m.mean_over(t, m.column(data, name), t[-1] - 2e-6, t[-1])
+
+
+def supply_draw(data, names):
+    return [-final_mean(data, name) for name in names]
 
 
 def quiescent(folder):
@@ -53,8 +57,7 @@ def powerdown(folder):
 
 def shortcircuit(folder):
     data = m.read_table(os.path.join(folder, "shortcircuit.txt"))
-    t = m.column(data, "time")
-    show("isc_ma", 1e3 * abs(m.mean_over(t, m.column(data, "i(vshort)"), t[-1] - 2e-6, t[-1])))
+    show("isc_ma", 1e3 * abs(final_mean(data, "i(vshort)")))
 
 
 def offset(folder):
@@ -175,10 +178,9 @@ def lvlshift(folder):
     show("y_novddd_mv", 1e3 * np.max(out[t > lost + 1e-6]))
 
 
-BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "shortcircuit": shortcircuit, "offset": offset, "loop": loop, "gain": gain,
-           "linearity": linearity, "psrr": psrr, "wake": wake,
-           "function": function, "sequence": sequence,
-           "lvlshift": lvlshift}
+BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "shortcircuit": shortcircuit,
+           "offset": offset, "loop": loop, "gain": gain, "linearity": linearity, "psrr": psrr,
+           "wake": wake, "function": function, "sequence": sequence, "lvlshift": lvlshift}
 
 
 def main(arguments):
