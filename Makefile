@@ -9,11 +9,12 @@ LEAVES := ishp_bias ishp_input ishp_classab ishp_output ishp_lvlshift
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := ishp_core ishp_lvlshift
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit
+BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit \
+           model logic flow
 
-.PHONY: all setup netlists layout picture lvs ctrl test unit signoff pending crossings clean $(BENCHES)
+.PHONY: all setup netlists layout picture plots datasheet sheet lvs ctrl stdcell test unit signoff pending crossings clean $(BENCHES)
 
-all: netlists layout lvs ctrl
+all: netlists layout lvs ctrl stdcell
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -56,16 +57,54 @@ $(BUILD)/ctrl/ishp_ctrl.vvp: $(CTRL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ishp_ctrl_cosim -o $@ $(CTRL_SOURCES)
 
+# STANDARD CELLS OF THE SEQUENCER DECKS
+# Run-time copies of the kit's transistor netlists, which the decks include by $ROOT, and of its layout,
+# which signoff extracts.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+stdcell: $(BUILD)/stdcell/sg13g2_stdcell.spice $(BUILD)/stdcell/sg13g2_stdcell.gds
+
+$(BUILD)/stdcell/sg13g2_stdcell.spice: $(STDCELL)/spice/sg13g2_stdcell.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(BUILD)/stdcell/sg13g2_stdcell.gds: $(STDCELL)/gds/sg13g2_stdcell.gds
+	@mkdir -p $(@D)
+	cp $< $@
+
 # ONE BENCH AT ONE CORNER
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# PLOTS AND DATASHEET, OUTSIDE CI
+# The plots come from single-bench runs in folders of their own. The datasheet's tables come from the
+# last full sign-off run of the models configuration.
+PLOTS := $(BUILD)/plots
+
+plots: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) step --corner tt,ss_hot -j 2 --out $(PLOTS)/step
+	signoff sim $(CONFIG) loop --corner ff_cold --at rl=1T --at vsel=1 --out $(PLOTS)/loop
+	signoff sim $(CONFIG) linearity --corner tt,ss_hot -j 2 --out $(PLOTS)/linearity
+	signoff sim $(CONFIG) model --corner ss_cold --out $(PLOTS)/model
+	$(PYTHON) doc/plots.py step tt=$(PLOTS)/step/spec/step/tt ss_hot=$(PLOTS)/step/spec/step/ss_hot
+	$(PYTHON) doc/plots.py loop "ff_cold, 30 pF alone, IN at VDD/2=$(PLOTS)/loop/spec/loop/ff_cold_rl_1T_vsel_1.0"
+	$(PYTHON) doc/plots.py linearity tt=$(PLOTS)/linearity/spec/linearity/tt ss_hot=$(PLOTS)/linearity/spec/linearity/ss_hot
+	$(PYTHON) doc/plots.py model ss_cold=$(PLOTS)/model/spec/model/ss_cold
+
+datasheet:
+	$(PYTHON) doc/datasheet.py
+
+# The datasheet's tables and its Iq check, from the run that the test command has just made
+sheet:
+	$(PYTHON) doc/datasheet.py --output $(BUILD)/datasheet.md
 
 # CROSSINGS, ONCE AND OUTSIDE CI
 crossings: all
 	$(PYTHON) tb/crossings.py
 
 # TESTS AND SIGN-OFF
-test: unit pending signoff
+test: unit pending signoff sheet
 
 unit:
 	$(PYTHON) -m pytest -q tests

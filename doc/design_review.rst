@@ -91,9 +91,11 @@ A second reading of the plan added S1.
      - At ss_cold a step from 0.85 to 1.85 V spends each end on one pair. A one-pole model with the
        mid-supply pole settles 36% short, and one with a single-pair pole 26% long.
      - blocks the model rows
-     - The model's GBW is to follow the input common mode, from loop runs at the three input levels,
-       with separate rising and falling slew.
-     - model rows, not built yet (listed in signoff/pending)
+     - The model's GBW follows the input level. The model bench sweeps the open-loop gain from 0.2 V
+       to VDD-0.2 V in 0.1 V steps and fits each pair's GBW and turn-on to it. Rising and falling slew
+       are separate, and the output pole follows OUT (design failure note "Model settling with one
+       output pole").
+     - rows model_icarus and model_verilator at every corner
    * - S1
      - At 50 MHz and 2.7 V, a 30 pF load starting at the opposite rail (IN = 2.5 V) needs 4 to
        4.75 us after en_drive, but ready rose 200 cycles (4 us) after it. The wake case at 20 MHz
@@ -160,9 +162,10 @@ schematic, and the before and after figures of R14 from `signoff sim ... iq --co
      - The d_cosim bridge and the enable sources drive the level-shifter inputs as ideal sources, and
        BIAS_OK sees no load.
      - bench realism
-     - Not done yet. The kit's standard-cell buffer on VDDD is to drive each shifter input, and a
-       standard-cell input is to load BIAS_OK, in every deck that runs the sequencer.
-     - listed in signoff/pending
+     - In every deck that runs the sequencer, an sg13g2_buf_1 on VDDD drives each shifter input, and
+       BIAS_OK enters the logic through the input of another. The buffers are simulated from the kit's
+       layout, extracted.
+     - function, wake and sequence at every corner
    * - R16
      - Iq rests on the matching of the replica stacks against the output and floating devices, but only
        the offset had a mismatch run.

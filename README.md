@@ -24,10 +24,12 @@ uses cap_cmim with an rppd nulling resistor in each branch. An enable sequencer 
 ## Results
 
 All figures below come from one run of `signoff run signoff/ishpinbuffer.toml` at the five corners of the
-specification (tt; ss_cold and ss_hot at 2.7 V; ff_cold and sf_cold at 3.6 V). Every transistor row is
-simulated on ishp_core as drawn and extracted by Magic (capacitance only), with the level shifter of the
-lvlshift bench extracted the same way. The model rows are not measured because the model does not exist
-yet.
+specification (tt; ss_cold and ss_hot at 2.7 V; ff_cold and sf_cold at 3.6 V), which ends SIGNOFF PASS.
+Every transistor row is simulated on ishp_core as drawn and extracted by Magic (capacitance only), with
+the level shifter of the lvlshift bench and the kit's sg13g2_buf_1 cells of the sequencer decks extracted
+the same way. The model rows compare the real-number model with the extracted core, the logic rows are
+RTL simulations in Icarus, and the slack and route rows come from the routed OpenROAD flow of ishp_ctrl.
+The datasheet (doc/datasheet.md) gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -43,12 +45,19 @@ yet.
 | Wake from EN rising, 20 MHz clock | 10 us | 6.40 us | ss_hot | extracted |
 | Quiescent current within 15% (stretch) | 51 to 69 uA | 64.4 uA | ff_cold | extracted |
 | PSRR at 1 kHz (stretch) | 60 dB | 66.6 dB | ss_hot | extracted |
+| Model settling time against the transistors, Icarus | 15% | 7.4% | ff_cold | model and extracted |
+| The same in Verilator | 15% | 7.4% | ff_cold | model and extracted |
+| Enable logic bench failures | 0 | 0 | | RTL |
+| Unknown outputs after reset | 0 | 0 | | RTL |
+| Worst slack, slow and fast corner, 5% derate | 0 ns | 0.18 and 0.11 ns | | routed |
+| Detailed-route violations | 0 | 0 | | routed |
 
 The project's own rows are listed in signoff/ishpinbuffer.toml and were met in the same run. They cover
 the sequences while disabled, ready after settling at 20 and 50 MHz, the level shifter, the power-down
 current (at most 0.42 uA, sf_cold), Iq over 40 mismatch samples at tt (54.6 to 66.1 uA) and the output
 short-circuit current (16.0 mA at ff_cold, against the 20 mA that the output wires are drawn for). What is
-not built yet, and every unmet figure, is in signoff/pending, which the test command prints.
+not built yet, and every unmet figure, would stand in signoff/pending, which the test command prints. It
+is empty.
 
 ## Layout
 
@@ -100,17 +109,19 @@ make test
 ```
 
 `make BENCH CORNER=NAME` runs any one bench at one corner (function, iq, step, loop, gain, linearity,
-offset, supply, wake, psrr, sequence, lvlshift, powerdown, shortcircuit). `make crossings` runs the
-shortest bench of each block once at the crossings of the specification's ranges and writes
-doc/crossings.md.
+offset, supply, wake, psrr, sequence, lvlshift, powerdown, shortcircuit, model, logic, flow). `make
+crossings` runs the shortest bench of each block once at the crossings of the specification's ranges and
+writes doc/crossings.md. `make plots` runs the benches behind the datasheet's curves and draws them, and
+`make datasheet` writes doc/datasheet.md from doc/datasheet.md.in and the last full sign-off run.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-It also needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, KLayout 0.30 with the
-kit's PCells, Magic and netgen (which signoff runs for LVS and extraction), the IHP SG13G2 PDK in
-$PDK_ROOT, GNU make, and Python 3 with NumPy and pytest.
+It also needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, Verilator 5, KLayout 0.30
+with the kit's PCells, Magic and netgen (which signoff runs for LVS and extraction), OpenROAD-flow-scripts
+in $FLOW_HOME with OpenROAD, Yosys and OpenSTA, the IHP SG13G2 PDK in $PDK_ROOT, GNU make, and Python 3
+with NumPy and pytest. `make plots` also installs matplotlib.
 
 ## Repository
 
@@ -120,10 +131,12 @@ $PDK_ROOT, GNU make, and Python 3 with NumPy and pytest.
 | spice/ | hand-written tops ishp_core and ishpinbuffer |
 | layout/ | the KLayout script that draws ishp_core and its picture script |
 | rtl/ | ishp_ctrl, the enable sequencer |
-| tb/ | ngspice testbenches, the d_cosim harness and the measurement code |
+| model/ | the real-number SystemVerilog model of ishpinbuffer |
+| flow/ | the OpenROAD flow script of ishp_ctrl, its configuration and constraints |
+| tb/ | ngspice testbenches, the model bench, the logic testbenches, the d_cosim harness and the measurement code |
 | signoff/ | sign-off configurations (ishpinbuffer of kind models, ishp_core of kind analog), the locked limits and the pending list |
-| tests/ | unit tests of the measurements, their input cases, and the planted faults |
-| doc/ | design review table, crossings, notes on design failures and the layout picture |
+| tests/ | unit tests of the measurements and of the model, their input cases, and the planted faults |
+| doc/ | datasheet with its generator, template and plots, design review table, crossings, notes on design failures and the layout picture |
 
 ## Notes
 
@@ -134,5 +147,9 @@ $PDK_ROOT, GNU make, and Python 3 with NumPy and pytest.
 - The loop bench is the only one that starts fully enabled from DC. On the schematic its operating point
   at ss_cold could fail because of the level shifter's no-VDDD detector; on the extracted core, which is
   what is signed off, every case converges (doc/failures/enabled_operating_point.md).
-- The real-number model, the logic bench and flow, the logic fault and the circuit fault that moves a
-  model figure, review finding R15 and the datasheet are not built yet. They stand in signoff/pending.
+- Four faults are planted, each a patch that signoff applies to a copy: a replica at a fifth of its
+  width (iq_output fails), the Miller capacitors at a tenth of their length (phase_margin fails, as the
+  model's GBW rises tenfold), a gate left unrouted in the layout (LVS fails, in the ishp_core
+  configuration) and the ready count of ishp_ctrl entered as 400 (the logic bench fails).
+- In the sequencer decks (function, wake, sequence) an sg13g2_buf_1 on VDDD drives each level-shifter
+  input, and BIAS_OK enters the logic through the input of another, as in the synthesised netlist.
