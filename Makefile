@@ -8,7 +8,10 @@ PYTHON ?= python3
 LEAVES := ishp_bias ishp_input ishp_classab ishp_output ishp_lvlshift
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := ishp_core ishp_lvlshift
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes a fixed file name into the temporary folder at start-up, so KLayout runs
+# of two copies of the project at once must not share that folder.
+KLAYOUT_TMP := $(abspath $(BUILD))/tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit \
            model logic flow
 

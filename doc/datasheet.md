@@ -36,9 +36,9 @@ ishp_core.
 | IBIAS | 10 uA into the pin |
 | IN | 0.2 V to VDD-0.2 V |
 | Load on OUT | 10 kOhm to VDD/2 in parallel with 30 pF, or 30 pF alone |
-| Sequencer clock | 20 MHz and 50 MHz are verified |
+| Sequencer clock | up to 50 MHz (simulated at 20 and 50 MHz) |
 
-We verify the rows at the five corners below, except those marked tt only. Passives are the kit's
+The rows are simulated at the five corners below, except those marked tt only. Passives are the kit's
 resistor, capacitor and HBT corners. Every testbench drives IN through 5 kOhm, and its steps have 20 ns
 edges.
 
