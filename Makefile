@@ -15,7 +15,7 @@ KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_R
 BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit \
            model logic flow
 
-.PHONY: all setup netlists layout picture plots datasheet sheet lvs ctrl stdcell test unit signoff pending crossings clean $(BENCHES)
+.PHONY: all setup netlists layout picture schematics plots datasheet sheet lvs ctrl stdcell test unit signoff pending crossings clean $(BENCHES)
 
 all: netlists layout lvs ctrl stdcell
 
@@ -78,6 +78,16 @@ $(BUILD)/stdcell/sg13g2_stdcell.gds: $(STDCELL)/gds/sg13g2_stdcell.gds
 # ONE BENCH AT ONE CORNER
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# PICTURES OF THE LEAF SCHEMATICS
+# doc/*_schematic.png are generated from the schematics by this target.
+SCHEMATIC_PICTURES := $(LEAVES:%=doc/%_schematic.png)
+
+schematics: $(SCHEMATIC_PICTURES)
+
+doc/%_schematic.png: xschem/%.sch doc/schematics.py
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) doc/schematics.py $(PDK_ROOT) $< $@
 
 # PLOTS AND DATASHEET, OUTSIDE CI
 # The plots come from single-bench runs in folders of their own. The datasheet's tables come from the

@@ -21,6 +21,15 @@ uses cap_cmim with an rppd nulling resistor in each branch. An enable sequencer 
                      GP GN --> ishp_output (output pair, 2 x Cc + Rz, clamps, DRV = ED and BG) --> OUT
 ```
 
+![ishp_classab](doc/ishp_classab_schematic.png)
+
+The class-AB control, ishp_classab. The two diode stacks at the top set the gate voltages VFP and VFN of
+the floating current source (XMFP, XMFN) between the summing nodes XT and XB. Below, the floating
+class-AB pair (XMAP, XMAN) between GP and GN takes the same gate voltages through switches that turn it
+off while the output is disabled. XMRP and XMRN are replicas of the output devices, so each stack, its
+floating transistor and an output device form a translinear loop that sets the quiescent current. The
+pictures of all five leaves (doc/*_schematic.png) are generated from the schematics by `make schematics`.
+
 ## Results
 
 All figures below come from one run of `signoff run signoff/ishpinbuffer.toml` at the five corners of the
@@ -112,7 +121,8 @@ make test
 offset, supply, wake, psrr, sequence, lvlshift, powerdown, shortcircuit, model, logic, flow). `make
 crossings` runs the shortest bench of each block once at the crossings of the specification's ranges and
 writes doc/crossings.md. `make plots` runs the benches behind the datasheet's curves and draws them, and
-`make datasheet` writes doc/datasheet.md from doc/datasheet.md.in and the last full sign-off run.
+`make datasheet` writes doc/datasheet.md from doc/datasheet.md.in and the last full sign-off run. `make
+schematics` draws the leaf schematics into doc/.
 
 ## Tools
 
@@ -121,7 +131,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 It also needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, Verilator 5, KLayout 0.30
 with the kit's PCells, Magic and netgen (which signoff runs for LVS and extraction), OpenROAD-flow-scripts
 in $FLOW_HOME with OpenROAD, Yosys and OpenSTA, the IHP SG13G2 PDK in $PDK_ROOT, GNU make, and Python 3
-with NumPy and pytest. `make plots` also installs matplotlib.
+with NumPy and pytest. `make plots` also installs matplotlib, and `make schematics` needs ImageMagick's
+convert.
 
 ## Repository
 
@@ -136,7 +147,7 @@ with NumPy and pytest. `make plots` also installs matplotlib.
 | tb/ | ngspice testbenches, the model bench, the logic testbenches, the d_cosim harness and the measurement code |
 | signoff/ | sign-off configurations (ishpinbuffer of kind models, ishp_core of kind analog), the locked limits and the pending list |
 | tests/ | unit tests of the measurements and of the model, their input cases, and the planted faults |
-| doc/ | datasheet with its generator, template and plots, design review table, crossings, notes on design failures and the layout picture |
+| doc/ | datasheet with its generator, template and plots, pictures of the leaf schematics and of the layout, design review table, crossings and notes on design failures |
 
 ## Notes
 
