@@ -89,31 +89,27 @@ def model_traces(folder):
 
 # STEP
 
-def edges(step):
-    middle = 0.5 * (np.max(step.source) + np.min(step.source))
-    rise = m.first_crossing(step.time, step.source, middle, rising=True)
-    fall = m.first_crossing(step.time, step.source, middle, rising=False, after=rise)
-    return middle, rise, fall
+def middle(step):
+    return 0.5 * (np.max(step.source) + np.min(step.source))
 
 
 def settling(step):
     """Rising and falling 1 mV settling times, measured as the step bench measures them."""
-    _, rise, fall = edges(step)
-    return (m.settle_time(step.time, step.out, rise, fall - STEP_GUARD, TOLERANCE),
-            m.settle_time(step.time, step.out, fall, step.time[-1], TOLERANCE))
+    return m.step_settling(step.time, step.source, step.out, middle(step), TOLERANCE, STEP_GUARD)
 
 
 def step_figure(steps, title, output):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True, layout="constrained")
     for index, step in enumerate(steps):
         colour = COLOURS[index % len(COLOURS)]
-        middle, rise, fall = edges(step)
+        level = middle(step)
+        rise, fall = m.step_edges(step.time, step.source, level)
         for axis, edge, settled in zip(axes, (rise, fall), settling(step)):
             shown = (step.time >= edge - BEFORE_EDGE) & (step.time <= edge + AFTER_EDGE)
             since = 1e6 * (step.time[shown] - edge)
             if index == 0:
-                axis.plot(since, step.source[shown] - middle, color="grey", linestyle=":", label="source")
-            axis.plot(since, step.out[shown] - middle, color=colour,
+                axis.plot(since, step.source[shown] - level, color="grey", linestyle=":", label="source")
+            axis.plot(since, step.out[shown] - level, color=colour,
                       label=f"{step.label}, settled {1e6 * settled:.2f} us")
             axis.axvline(1e6 * settled, color=colour, linestyle="--", linewidth=0.8)
 

@@ -95,6 +95,25 @@ def settle_time(t, v, start, stop, tolerance, final=None):
     return float(crossing - start)
 
 
+def final_mean(data, name, span=2e-6):
+    """Time-weighted mean of a vector over the last span of a run."""
+    t = column(data, "time")
+    return mean_over(t, column(data, name), t[-1] - span, t[-1])
+
+
+def step_edges(t, source, middle):
+    """Times at which a step source first rises and then falls through middle."""
+    rise = first_crossing(t, source, middle, rising=True)
+    return rise, first_crossing(t, source, middle, rising=False, after=rise)
+
+
+def step_settling(t, source, out, middle, tolerance, guard):
+    """Settling times of the rising and the falling step, each to its own final value."""
+    rise, fall = step_edges(t, source, middle)
+    return (settle_time(t, out, rise, fall - guard, tolerance),
+            settle_time(t, out, fall, t[-1], tolerance))
+
+
 def step_ends(t, source, threshold, guard):
     """Times just before each change of a staircase source."""
     jumps = np.nonzero(np.abs(np.diff(source)) > threshold)[0]
@@ -140,8 +159,9 @@ def tian_loop_gain(voltage_run_node, voltage_run_current, current_run_node, curr
     return -1.0 / (1.0 - 1.0 / (2.0 * determinant - voltage_run_node - current_run_current))
 
 
-def phase_margin(frequency, loop_gain):
-    """180 degrees plus the unwrapped phase of T where |T| first falls through 1."""
+def unity_crossing(loop_gain):
+    """Index of the first point where |T| falls through 1, and the share of the way from the point
+    before it, on a log scale."""
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasurementError("the loop gain is below 1 at the lowest frequency")
@@ -149,10 +169,21 @@ def phase_margin(frequency, loop_gain):
     if len(below) == 0:
         raise MeasurementError("the loop gain never falls to 1")
     index = below[0]
+    span = math.log(magnitude[index - 1]) - math.log(magnitude[index])
+    return index, math.log(magnitude[index - 1]) / span
+
+
+def unity_frequency(frequency, loop_gain):
+    """Frequency where |T| first falls through 1, interpolated on log scales."""
+    index, share = unity_crossing(loop_gain)
+    return float(math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1])))
+
+
+def phase_margin(frequency, loop_gain):
+    """180 degrees plus the unwrapped phase of T where |T| first falls through 1."""
+    index, share = unity_crossing(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360.0 * round(phase[0] / 360.0)
-    span = math.log(magnitude[index - 1]) - math.log(magnitude[index])
-    share = math.log(magnitude[index - 1]) / span
     return float(180.0 + phase[index - 1] + share * (phase[index] - phase[index - 1]))
 
 

@@ -36,19 +36,6 @@ MODEL_SOURCES = ["tb/model_step_tb.sv", "model/ishpinbuffer.sv"]
 
 # LOOP GAIN OVER THE INPUT RANGE
 
-def unity_frequency(frequency, loop_gain):
-    """Frequency where |T| first falls through 1, interpolated on log scales."""
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise m.MeasurementError("the loop gain is below 1 at the lowest frequency")
-    below = np.nonzero(magnitude <= 1)[0]
-    if len(below) == 0:
-        raise m.MeasurementError("the loop gain never falls to 1")
-    index = below[0]
-    share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-    return float(math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1])))
-
-
 def two_pole_fit(crossover, margin_deg):
     """Unity-gain frequency and second pole of T = wu / (s (1 + s/wp2)) with this crossover and margin."""
     if not 0 < margin_deg < 90:
@@ -112,7 +99,7 @@ def loop_parameters(folder, supply):
         data = m.read_table(os.path.join(folder, f"loop_{index}.txt"))
         frequency = np.real(m.column(data, "frequency"))
         gain = -m.column(data, "v(out)") / m.column(data, "v(fb)")
-        unity, pole2 = two_pole_fit(unity_frequency(frequency, gain), m.phase_margin(frequency, gain))
+        unity, pole2 = two_pole_fit(m.unity_frequency(frequency, gain), m.phase_margin(frequency, gain))
         levels.append(read_level(os.path.join(folder, f"level_{index}.txt")))
         gbw.append(unity)
         poles.append(pole2)
@@ -175,24 +162,16 @@ def supply_parameters(folder):
     disabled = m.read_table(os.path.join(folder, "powerdown.txt"))
     names = ("i(vdd)", "i(vddo)", "i(vddd)")
     return {
-        "IDD_ON_UA": -1e6 * sum(final_mean(enabled, name) for name in names),
-        "IDD_OFF_UA": -1e6 * sum(final_mean(disabled, name) for name in names),
+        "IDD_ON_UA": -1e6 * sum(m.final_mean(enabled, name) for name in names),
+        "IDD_OFF_UA": -1e6 * sum(m.final_mean(disabled, name) for name in names),
     }
-
-
-def final_mean(data, name):
-    t = m.column(data, "time")
-    return m.mean_over(t, m.column(data, name), t[-1] - 2e-6, t[-1])
 
 
 # STEP SETTLING, TRANSISTORS AND MODEL
 
 def step_settling(t, source, out, supply):
     """1 mV settling times of the rising and the falling step about VDD/2, in seconds."""
-    rise = m.first_crossing(t, source, supply / 2, rising=True)
-    fall = m.first_crossing(t, source, supply / 2, rising=False, after=rise)
-    return (m.settle_time(t, out, rise, fall - STEP_GUARD, SETTLE_TOLERANCE),
-            m.settle_time(t, out, fall, t[-1], SETTLE_TOLERANCE))
+    return m.step_settling(t, source, out, supply / 2, SETTLE_TOLERANCE, STEP_GUARD)
 
 
 def settle_error_pct(model, transistors):
@@ -255,8 +234,7 @@ def simulate_model(folder, simulator, parameters, supply):
         run(["verilator", "--binary", "--timing", "-j", "1", f"-DVDD={supply}", f"-I{work}",
              "--Mdir", "obj", "--top-module", "model_step_tb", "-o", "model_step_tb"] + sources, work, "build.log")
         run([os.path.join(work, "obj", "model_step_tb")], work, "run.log")
-    data = m.read_table(os.path.join(work, "model.txt"))
-    return data
+    return m.read_table(os.path.join(work, "model.txt"))
 
 
 def show(name, value):

@@ -27,20 +27,13 @@ def show(name, value):
 def step(folder):
     data = m.read_table(os.path.join(folder, "step.txt"))
     t, source, out = m.column(data, "time"), m.column(data, "v(src)"), m.column(data, "v(out)")
-    middle = vdd() / 2
-    rise = m.first_crossing(t, source, middle, rising=True)
-    fall = m.first_crossing(t, source, middle, rising=False, after=rise)
-    show("t_settle_rise_us", 1e6 * m.settle_time(t, out, rise, fall - STEP_GUARD, SETTLE_TOLERANCE))
-    show("t_settle_fall_us", 1e6 * m.settle_time(t, out, fall, t[-1], SETTLE_TOLERANCE))
-
-
-def final_mean(data, name):
-    t = m.column(data, "time")
-    return m.mean_over(t, m.column(data, name), t[-1] - 2e-6, t[-1])
+    rise, fall = m.step_settling(t, source, out, vdd() / 2, SETTLE_TOLERANCE, STEP_GUARD)
+    show("t_settle_rise_us", 1e6 * rise)
+    show("t_settle_fall_us", 1e6 * fall)
 
 
 def supply_draw(data, names):
-    return [-final_mean(data, name) for name in names]
+    return [-m.final_mean(data, name) for name in names]
 
 
 def quiescent(folder):
@@ -57,7 +50,7 @@ def powerdown(folder):
 
 def shortcircuit(folder):
     data = m.read_table(os.path.join(folder, "shortcircuit.txt"))
-    show("isc_ma", 1e3 * abs(final_mean(data, "i(vshort)")))
+    show("isc_ma", 1e3 * abs(m.final_mean(data, "i(vshort)")))
 
 
 def offset(folder):

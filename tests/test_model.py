@@ -33,7 +33,7 @@ def two_pole_loop(frequency, unity, pole2):
 def test_unity_frequency_and_fit_known_answer():
     frequency = np.logspace(4, 8, 81)
     gain = two_pole_loop(frequency, 1.0e6, 4.0e6)
-    crossover = model.unity_frequency(frequency, gain)
+    crossover = m.unity_frequency(frequency, gain)
 
     # |T| = 1 where x^2 (1 + x^2 / 16) = 1 with x in MHz
     expected = math.sqrt(8 * (math.sqrt(1 + 1 / 4) - 1)) * 1e6
@@ -46,9 +46,9 @@ def test_unity_frequency_and_fit_known_answer():
 def test_unity_frequency_without_crossing_fails():
     frequency = np.logspace(4, 8, 41)
     with pytest.raises(m.MeasurementError):
-        model.unity_frequency(frequency, two_pole_loop(frequency, 1.0e9, 1.0e12))
+        m.unity_frequency(frequency, two_pole_loop(frequency, 1.0e9, 1.0e12))
     with pytest.raises(m.MeasurementError):
-        model.unity_frequency(frequency, two_pole_loop(frequency, 1.0e3, 1.0e9))
+        m.unity_frequency(frequency, two_pole_loop(frequency, 1.0e3, 1.0e9))
 
 
 @pytest.mark.parametrize("margin", [0.0, 90.0, 95.0])
