@@ -110,7 +110,7 @@ ishpinbuffer is ishp_core with FB tied to OUT.
 
 The main job runs the 1 V step at the typical corner and prints both settling times.
 The test command runs the unit tests of the measurements, prints the open items and runs `signoff run`
-on every configuration in signoff/ (13 min 40 s on 8 cores in the last clean-clone run).
+on every configuration in signoff/ (14 min 56 s on 8 cores in the last clean-clone run).
 
 ```
 make setup step
