@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 
@@ -185,6 +186,25 @@ def phase_margin(frequency, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360.0 * round(phase[0] / 360.0)
     return float(180.0 + phase[index - 1] + share * (phase[index] - phase[index - 1]))
+
+
+def level_sweep(folder):
+    """Input levels and open-loop gains -v(out)/v(fb) of the sweep files level_N.txt and loop_N.txt."""
+    levels, sweeps = [], []
+    index = 0
+    while os.path.exists(os.path.join(folder, f"level_{index}.txt")):
+        path = os.path.join(folder, f"level_{index}.txt")
+        try:
+            with open(path) as handle:
+                levels.append(float(handle.read().strip()))
+        except (OSError, ValueError) as error:
+            raise MeasurementError(f"{path}: no input level ({error})") from error
+        data = read_table(os.path.join(folder, f"loop_{index}.txt"))
+        sweeps.append((np.real(column(data, "frequency")), -column(data, "v(out)") / column(data, "v(fb)")))
+        index += 1
+    if index < 5:
+        raise MeasurementError(f"{index} input levels of the loop sweep, fewer than 5")
+    return levels, sweeps
 
 
 def gain_db(transfer):

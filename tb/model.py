@@ -16,7 +16,7 @@ TURN_ON_GRID = 0.01
 # Transistor decks of the model bench, each run once a corner.
 DECKS = {
     "step": "tb/step.sp",
-    "loop": "tb/model_loop.sp",
+    "loop": "tb/gbw.sp",
     "slew": "tb/model_slew.sp",
     "quiescent": "tb/quiescent.sp",
     "powerdown": "tb/powerdown.sp",
@@ -84,28 +84,13 @@ def turn_on(levels, gbw, supply):
     }
 
 
-def read_level(path):
-    try:
-        with open(path) as handle:
-            return float(handle.read().strip())
-    except (OSError, ValueError) as error:
-        raise m.MeasurementError(f"{path}: no input level ({error})") from error
-
-
 def loop_parameters(folder, supply):
     levels, gbw, poles = [], [], []
-    index = 0
-    while os.path.exists(os.path.join(folder, f"level_{index}.txt")):
-        data = m.read_table(os.path.join(folder, f"loop_{index}.txt"))
-        frequency = np.real(m.column(data, "frequency"))
-        gain = -m.column(data, "v(out)") / m.column(data, "v(fb)")
+    for level, (frequency, gain) in zip(*m.level_sweep(folder)):
         unity, pole2 = two_pole_fit(m.unity_frequency(frequency, gain), m.phase_margin(frequency, gain))
-        levels.append(read_level(os.path.join(folder, f"level_{index}.txt")))
+        levels.append(level)
         gbw.append(unity)
         poles.append(pole2)
-        index += 1
-    if index < 5:
-        raise m.MeasurementError(f"{index} input levels of the loop sweep, fewer than 5")
     parameters = turn_on(levels, gbw, supply)
     parameters.update(pole2_fit(levels, poles, supply, parameters))
     return parameters

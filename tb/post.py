@@ -71,6 +71,15 @@ def loop(folder):
     show("pm_deg", m.phase_margin(frequency, gain))
 
 
+def gbw(folder):
+    levels, sweeps = m.level_sweep(folder)
+    unity = [m.unity_frequency(frequency, gain) for frequency, gain in sweeps]
+    for level, value in sorted(zip(levels, unity)):
+        print(f"unity-gain frequency at IN = {level:.3f} V: {value / 1e6:.4g} MHz")
+    show("gbw_spread", max(unity) / min(unity))
+    show("gbw_low_mhz", min(unity) / 1e6)
+
+
 def gain(folder):
     data = m.read_table(os.path.join(folder, "gain.txt"))
     differential = m.column(data, "v(in)") - m.column(data, "v(fb)")
@@ -172,7 +181,7 @@ def lvlshift(folder):
 
 
 BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "shortcircuit": shortcircuit,
-           "offset": offset, "loop": loop, "gain": gain, "linearity": linearity, "psrr": psrr,
+           "offset": offset, "loop": loop, "gbw": gbw, "gain": gain, "linearity": linearity, "psrr": psrr,
            "wake": wake, "function": function, "sequence": sequence, "lvlshift": lvlshift}
 
 

@@ -1,15 +1,18 @@
-ishpinbuffer 1 V step about VDD/2 into 10 kOhm || 30 pF
+ishpinbuffer step about VDD/2 into 10 kOhm || 30 pF
 
 .include $ROOT/spice/ishp_core.spice
 .include $ROOT/spice/ishpinbuffer.spice
 .include $ROOT/tb/supplies.inc
 
 .param t_rise=8u t_fall=16u t_end=24u
+* full 0 is the 1 V step, full 1 the whole range from 0.2 V to VDD-0.2 V
+.param full=0
+.param v_low={full == 0 ? vdd/2-0.5 : 0.2} v_high={full == 0 ? vdd/2+0.5 : vdd-0.2}
 
 xenable EN_BIAS EN_DRIVE enable_drivers
 
 * INPUT FROM 5 KOHM, 20 NS EDGES
-vsrc SRC 0 pwl(0 {vdd/2-0.5} {t_rise} {vdd/2-0.5} {t_rise+20n} {vdd/2+0.5} {t_fall} {vdd/2+0.5} {t_fall+20n} {vdd/2-0.5})
+vsrc SRC 0 pwl(0 {v_low} {t_rise} {v_low} {t_rise+20n} {v_high} {t_fall} {v_high} {t_fall+20n} {v_low})
 rsrc SRC IN 5k
 
 xdut VDD 0 VDDO 0 VDDD IBIAS IN OUT EN_BIAS EN_DRIVE BIAS_OK ishpinbuffer

@@ -1,4 +1,4 @@
-ishp_core open-loop gain over the input range, for the model's unity-gain frequency
+ishp_core open-loop gain over the input range, IN from 0.2 V to VDD-0.2 V
 
 .include $ROOT/spice/ishp_core.spice
 .include $ROOT/tb/supplies.inc
