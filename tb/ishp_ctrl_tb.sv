@@ -16,7 +16,7 @@ module ishp_ctrl_tb;
     localparam real BIAS_FALL_NS   = 100.0;
     localparam real RELEASE_NS     = 20000.0;
     localparam real TIME_LIMIT_NS  = 3.0e6;
-    localparam int  CASES_EXPECTED = 8;
+    localparam int  CASES_EXPECTED = 12;
 
     // LEVELS
     localparam real VDD = 3.3;
@@ -102,6 +102,7 @@ module ishp_ctrl_tb;
     // MONITORS
     real bias_rise_ns = 0.0;
     int  stops_at_bias_rise = 0;
+    bit  forcing = 1'b0;                        // an output is being cleared by force
 
     always @(posedge bias_ok) begin
         bias_rise_ns = $realtime;
@@ -126,7 +127,7 @@ module ishp_ctrl_tb;
     always @(posedge en_drive) begin
         if (bias_ok !== 1'b1)
             fail("en_drive rose with bias_ok low");
-        else
+        else if (!forcing)
             check_cycles("en_drive", DRIVE_CYCLES);
     end
 
@@ -140,7 +141,7 @@ module ishp_ctrl_tb;
             fail("ready rose with en_drive low");
         if (bias_ok !== 1'b1)
             fail("ready rose with bias_ok low");
-        else
+        else if (!forcing)
             check_cycles("ready", READY_CYCLES);
     end
 
@@ -159,7 +160,7 @@ module ishp_ctrl_tb;
             fail("en_bias fell while EN was high");
 
     always @(negedge en_drive or negedge ready)
-        if (en === 1'b1 && bias_ok === 1'b1)
+        if (en === 1'b1 && bias_ok === 1'b1 && !forcing)
             fail($sformatf("outputs %b fell with EN and bias_ok high", {en_bias, en_drive, ready}));
 
     always @(posedge en_bias or posedge en_drive or posedge ready)
@@ -319,6 +320,66 @@ module ishp_ctrl_tb;
         disable_and_release();
     endtask
 
+    // A partial clear is modelled by forcing en_drive low between two clock edges while the count
+    // is past DRIVE_CYCLES. The flop must take it back on the next edge and agree with ready.
+    task automatic partial_clear();
+        start_case("en_drive cleared alone while counting");
+        enable();
+        await_rise(EN_DRIVE, (DRIVE_CYCLES + SYNC_CYCLES + 1) * period_ns);
+        #(100 * period_ns + 0.3 * period_ns);
+        forcing = 1'b1;
+        force sequencer.en_drive = 1'b0;
+        #(0.2 * period_ns);
+        release sequencer.en_drive;
+        await_rise(EN_DRIVE, period_ns);
+        forcing = 1'b0;
+        await_rise(READY, (READY_CYCLES + SYNC_CYCLES + 1) * period_ns);
+        if (en_drive !== 1'b1)
+            fail("ready high with en_drive low after a partial clear");
+
+        // the same for ready once the count has ended
+        #(10 * period_ns + 0.3 * period_ns);
+        forcing = 1'b1;
+        force sequencer.ready = 1'b0;
+        #(0.2 * period_ns);
+        release sequencer.ready;
+        await_rise(READY, period_ns);
+        forcing = 1'b0;
+        if (en_drive !== 1'b1)
+            fail("en_drive low with ready high after a partial clear");
+        disable_and_release();
+    endtask
+
+    task automatic bias_lost_clock_stopped();
+        start_case("bias_ok lost with the clock stopped");
+        enable_to_ready();
+        stop_clock(1'b0);
+        #(100.0);
+        ref_on = 1'b0;
+        fork
+            wait (bias_ok === 1'b0);
+            #(BIAS_FALL_NS);
+        join_any
+        disable fork;
+        #(CLEAR_NS);
+        if (bias_ok !== 1'b0 || en_drive !== 1'b0 || ready !== 1'b0)
+            fail($sformatf("bias_ok %b, en_drive %b and ready %b %0.1f ns after the reference was lost",
+                           bias_ok, en_drive, ready, CLEAR_NS));
+
+        // A reference that returns while the clock is stopped must not bring ready back before the count.
+        #(1000.0);
+        ref_on = 1'b1;
+        await_rise(BIAS_OK, BIAS_START_NS);
+        #(1000.0);
+        if (en_drive !== 1'b0 || ready !== 1'b0)
+            fail($sformatf("en_drive %b and ready %b with the clock stopped after the reference returned",
+                           en_drive, ready));
+        clock_on = 1'b1;
+        clock_stops++;
+        await_rise(READY, (READY_CYCLES + SYNC_CYCLES + 1) * period_ns);
+        disable_and_release();
+    endtask
+
     // RUN
     initial begin
         #(TIME_LIMIT_NS);
@@ -345,6 +406,8 @@ module ishp_ctrl_tb;
             bias_lost();
             en_toggled();
             clock_stopped();
+            partial_clear();
+            bias_lost_clock_stopped();
         end
 
         if (cases_run != CASES_EXPECTED)
