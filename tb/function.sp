@@ -5,13 +5,17 @@ ishpinbuffer enabled through its sequence, staircase from 0.2 V to VDD-0.2 V, th
 .include $ROOT/tb/supplies.inc
 .include $ROOT/tb/ctrl.inc
 
-.param fclk=20meg t_en=2u t_hold=4u
+* The top level at ss_hot still moves by 0.1 mV 2.5 us after its step, so each level is held for 4 us.
+.param fclk=20meg t_en=1u t_hold=4u
 .param t_stairs={t_en+540/fclk+1u}
 .param v_step={(vdd-0.4)/7}
-.param t_off={t_stairs+8*t_hold} t_end={t_off+2u}
+.param t_off={t_stairs+8*t_hold} t_end={t_off+0.5u}
 
 * SEQUENCER AT VDDD
-vclk CLK 0 pulse(0 {vddd} {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+* The clock is a sine, which sets no breakpoints, so its edges are taken at the time steps. A square
+* clock with 1 ns edges cost about 30 steps a period. The largest step is 0.4 of a period, so every
+* half period holds a time step and no edge is lost. CLK drives no analog load.
+vclk CLK 0 sin({vddd/2} {vddd/2} {fclk} 0 0 -90)
 vrst RST_N 0 pwl(0 0 0.2u 0 0.201u {vddd})
 ven EN 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd} {t_off} {vddd} {t_off+1n} 0)
 xctrl VDDD CLK RST_N EN BIAS_OK EN_BIAS EN_DRIVE READY ishp_ctrl_cosim
@@ -32,10 +36,11 @@ rload OUT MID 10k
 cload OUT 0 30p
 
 .csparam t_end={t_end}
+.csparam t_max={0.4/fclk}
 
 .control
 save v(en) v(ready) v(src) v(in) v(out) v(ibias)
-tran 2n $&t_end 0 10n
+tran 2n $&t_end 0 $&t_max
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(en) v(ready) v(src) v(in) v(out) v(ibias)

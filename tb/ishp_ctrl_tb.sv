@@ -374,6 +374,7 @@ module ishp_ctrl_tb;
         if (en_drive !== 1'b0 || ready !== 1'b0)
             fail($sformatf("en_drive %b and ready %b with the clock stopped after the reference returned",
                            en_drive, ready));
+        // The restart counts as a stop, so no cycle count is taken from the bias_ok rise before it.
         clock_on = 1'b1;
         clock_stops++;
         await_rise(READY, (READY_CYCLES + SYNC_CYCLES + 1) * period_ns);

@@ -114,19 +114,54 @@ def test_linearity_uses_supply(tmp_path, capsys, supply):
     assert figures(capsys)["dev_mv"] == pytest.approx(5.0)
 
 
-def test_function_worst_step(tmp_path, capsys, supply):
+def function_run(error_at, error):
     t = np.linspace(0, 70e-6, 70001)
     enable = np.where((t > 2e-6) & (t < 62e-6), 1.2, 0.0)
     ready = np.where((t > 27e-6) & (t < 62e-6), 1.2, 0.0)
     edges = 30e-6 + 4e-6 * np.arange(1, 8)
     source = 0.2 + 0.4 * np.searchsorted(edges, t)
-    error = np.where(np.abs(t - 49.9e-6) < 0.5e-6, 7e-3, 1e-3)
-    write_table(tmp_path / "function.txt", ["time", "v(en)", "v(ready)", "v(src)", "v(in)", "v(out)", "v(ibias)"],
-                [t, enable, ready, source, source, source + error, np.where(t < 2e-6, 0.02, 0.9)])
+    offset = np.where(np.abs(t - error_at) < 0.5e-6, error, 1e-3)
+    return ["time", "v(en)", "v(ready)", "v(src)", "v(in)", "v(out)", "v(ibias)"], \
+        [t, enable, ready, source, source, source + offset, np.where(t < 2e-6, 0.02, 0.9)]
+
+
+# The worst step first, in the middle and last, above and below IN
+@pytest.mark.parametrize("error_at, error", [(33.9e-6, -7e-3), (49.9e-6, 7e-3), (61.9e-6, -7e-3)])
+def test_function_worst_step(tmp_path, capsys, supply, error_at, error):
+    names, columns = function_run(error_at, error)
+    write_table(tmp_path / "function.txt", names, columns)
     post.function(str(tmp_path))
     found = figures(capsys)
     assert found["track_err_mv"] == pytest.approx(7.0)
     assert found["ibias_pd_mv"] == pytest.approx(20.0)
+
+
+def test_function_ignores_steps_before_ready_and_after_power_down(tmp_path, capsys, supply):
+    names, columns = function_run(49.9e-6, 1e-3)
+    t = columns[0]
+    outside = (t < 20e-6) | (t > 64e-6)
+    columns[3] = np.where(outside, 0.1, columns[3])
+    columns[4] = columns[3]
+    columns[5] = columns[3] + np.where(np.abs(t - 19.9e-6) < 0.5e-6, 50e-3, 1e-3) \
+        + np.where(np.abs(t - 63.9e-6) < 0.5e-6, 50e-3, 0.0)
+    write_table(tmp_path / "function.txt", names, columns)
+    post.function(str(tmp_path))
+    assert figures(capsys)["track_err_mv"] == pytest.approx(1.0)
+
+
+def test_function_needs_eight_steps_after_ready(tmp_path, supply):
+    names, columns = function_run(49.9e-6, 7e-3)
+    columns[2] = np.where((columns[0] > 35e-6) & (columns[0] < 62e-6), 1.2, 0.0)
+    write_table(tmp_path / "function.txt", names, columns)
+    with pytest.raises(post.m.MeasurementError, match="steps"):
+        post.function(str(tmp_path))
+
+
+def test_function_needs_every_vector(tmp_path, supply):
+    names, columns = function_run(49.9e-6, 7e-3)
+    write_table(tmp_path / "function.txt", names[:-1], columns[:-1])
+    with pytest.raises(post.m.MeasurementError, match="v\\(ibias\\)"):
+        post.function(str(tmp_path))
 
 
 def test_sequence_leaves_out_load_settling(tmp_path, capsys, supply):
