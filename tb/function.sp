@@ -5,7 +5,8 @@ ishpinbuffer enabled through its sequence, staircase from 0.2 V to VDD-0.2 V, th
 .include $ROOT/tb/supplies.inc
 .include $ROOT/tb/ctrl.inc
 
-* The top level at ss_hot still moves by 0.1 mV 2.5 us after its step, so each level is held for 4 us.
+* At ss_hot the top level is still 0.18 mV from its final value 2.5 us after its step, so each level
+* is held for 4 us.
 .param fclk=20meg t_en=1u t_hold=4u
 .param t_stairs={t_en+540/fclk+1u}
 .param v_step={(vdd-0.4)/7}
