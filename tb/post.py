@@ -9,6 +9,7 @@ SETTLE_TOLERANCE = 1e-3
 STEP_GUARD = 50e-9
 LOAD_SETTLING = 2e-6
 SUPPLY_GUARD = 200e-9
+DISABLE_WINDOW = 1.5e-6
 
 
 def vdd():
@@ -108,18 +109,33 @@ def function(folder):
 
 def wake(folder):
     data = m.read_table(os.path.join(folder, "wake.txt"))
-    t, out = m.column(data, "time"), m.column(data, "v(out)")
-    logic_half, supply = 0.5 * np.max(m.column(data, "v(en)")), vdd()
-    enable = m.first_crossing(t, m.column(data, "v(en)"), logic_half, rising=True)
-    release = m.first_crossing(t, m.column(data, "v(xdut.xcore.drv)"), supply / 2, rising=True)
+    t, out, enable_pin = m.column(data, "time"), m.column(data, "v(out)"), m.column(data, "v(en)")
+    drive, supply_current = m.column(data, "v(xdut.xcore.drv)"), m.column(data, "i(vddo)")
+    logic_half, supply = 0.5 * np.max(enable_pin), vdd()
+    enable = m.first_crossing(t, enable_pin, logic_half, rising=True)
+    release = m.first_crossing(t, drive, supply / 2, rising=True)
     ready = m.first_crossing(t, m.column(data, "v(ready)"), logic_half, rising=True)
-    settled = enable + m.settle_time(t, out, enable, t[-1], SETTLE_TOLERANCE)
+    try:
+        off = m.first_crossing(t, enable_pin, logic_half, rising=False, after=enable)
+    except m.MeasurementError:
+        off = None
+    settled = enable + m.settle_time(t, out, enable, t[-1] if off is None else off, SETTLE_TOLERANCE)
     held = t < release
     show("t_wake_us", 1e6 * (settled - enable))
     show("ready_margin_us", 1e6 * (ready - settled))
     show("ibias_pd_mv", 1e3 * m.value_at(t, m.column(data, "v(ibias)"), enable - STEP_GUARD))
     show("out_excursion_off_mv", 1e3 * np.max(np.abs(out[held] - out[0])))
-    show("vddo_peak_off_ua", 1e6 * np.max(np.abs(m.column(data, "i(vddo)")[held])))
+    show("vddo_peak_off_ua", 1e6 * np.max(np.abs(supply_current[held])))
+
+    # Runs in which EN falls again also judge the disable. The output devices' own current and the
+    # clamps' charge of GP and GN take the first SUPPLY_GUARD after DRV falls.
+    if off is not None:
+        drop = m.first_crossing(t, drive, supply / 2, rising=False, after=release)
+        if t[-1] < drop + DISABLE_WINDOW:
+            raise m.MeasurementError("the run ends too soon after the output is disabled")
+        after = t >= drop
+        show("out_excursion_disable_mv", 1e3 * np.max(np.abs(out[after] - m.value_at(t, out, drop))))
+        show("vddo_peak_disable_ua", 1e6 * np.max(np.abs(supply_current[t >= drop + SUPPLY_GUARD])))
 
 
 def sequence(folder):
@@ -130,7 +146,7 @@ def sequence(folder):
         raise m.MeasurementError("the output is never released")
 
     # The load's own settling after the supply ramp and after each release is left out.
-    powered = supply > 0.95 * vdd()
+    powered = supply > m.column(data, "v(vdd_floor)")
     held = ~released & powered
     events = np.nonzero((released[:-1] & ~released[1:]) | (~powered[:-1] & powered[1:]))[0]
     for index in events:
@@ -141,6 +157,31 @@ def sequence(folder):
     show("out_excursion_off_mv", 1e3 * np.max(excursion))
     show("vddo_peak_off_ua", 1e6 * np.max(np.abs(m.column(data, "i(vddo)")[held])))
     show("ready_unpowered_mv", 1e3 * np.max(m.column(data, "v(ready)")[~powered]))
+
+
+def vddtrip(folder):
+    data = m.read_table(os.path.join(folder, "vddtrip.txt"))
+    t, supply, good = m.column(data, "time"), m.column(data, "v(vdd)"), m.column(data, "v(bias_ok)")
+    logic_half = 0.5 * np.max(m.column(data, "v(vddd)"))
+    top = np.nonzero(supply >= np.max(supply) - 1e-3)[0]
+    peak_start, peak_end = t[top[0]], t[top[-1]]
+
+    # Each ramp must cross exactly once, so a detector that chatters at its trip fails here.
+    rise = m.first_crossing(t, good, logic_half, rising=True)
+    fall = m.first_crossing(t, good, logic_half, rising=False, after=rise)
+    if rise > peak_start:
+        raise m.MeasurementError("BIAS_OK does not rise on the rising ramp")
+    if fall < peak_end:
+        raise m.MeasurementError("BIAS_OK falls before the falling ramp")
+    try:
+        again = m.first_crossing(t, good, logic_half, rising=True, after=fall)
+    except m.MeasurementError:
+        again = None
+    if again is not None:
+        raise m.MeasurementError(f"BIAS_OK rises again at {again:g} s on the falling ramp")
+    show("vdd_trip_rise_v", m.value_at(t, supply, rise))
+    show("vdd_trip_fall_v", m.value_at(t, supply, fall))
+    show("vdd_hysteresis_mv", 1e3 * (m.value_at(t, supply, rise) - m.value_at(t, supply, fall)))
 
 
 def lvlshift(folder):
@@ -173,7 +214,8 @@ def lvlshift(folder):
 
 BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "shortcircuit": shortcircuit,
            "offset": offset, "loop": loop, "gain": gain, "linearity": linearity, "psrr": psrr,
-           "wake": wake, "function": function, "sequence": sequence, "lvlshift": lvlshift}
+           "wake": wake, "function": function, "sequence": sequence, "vddtrip": vddtrip,
+           "lvlshift": lvlshift}
 
 
 def main(arguments):

@@ -5,25 +5,41 @@ ishpinbuffer supply, reference and enable sequences while disabled
 .include $ROOT/tb/ctrl.inc
 
 * scase 0: VDD at 0 us, VDDD at 4 us, EN at 7 us
-* scase 1: VDDD and EN first, VDD at 5 us
+* scase 1: VDDD and EN first, VDD at 13 us
 * scase 2: IBIAS 3 us after EN
 * scase 3: EN low for 1 us while the sequencer counts
 * scase 4: the clock stops and EN falls once the output is released
-.param scase=0 fclk=20meg
-.param t_vdd={scase == 1 ? 5u : 0}
+* scase 5: EN first, VDD steps to 1 V and then rises at 50 mV/us
+* scase 6: EN high, VDD falls to 1.8 V for 11 us once READY is high
+.param scase=0 fclk=50meg
+.param t_vdd={scase == 1 ? 13u : (scase == 5 ? 1.5u : 0)}
 .param t_vddd={scase == 0 ? 4u : 0}
 .param t_en={scase == 0 ? 7u : 1u}
 .param t_ibias={scase == 2 ? t_en+3u : 0}
-.param t_gap={scase == 3 ? t_en+2u : 40u}
-.param t_stop={scase == 4 ? t_en+10u : 40u}
-.param t_end={scase == 4 ? t_stop+5u : (scase == 3 ? 14u : 16u)}
+.param t_gap={scase == 3 ? t_en+1.5u : 100u}
+.param t_stop={scase == 4 ? t_en+4u : 100u}
+.param t_slow={(vdd-1)/50k}
+.param t_brown=13u t_sag=4u t_low=11u
+.param t_top={scase == 5 ? t_vdd+1u+t_slow : (scase == 6 ? t_brown : t_vdd+2u)}
+.param t_sagged={scase == 6 ? t_brown+t_sag : t_top+1u}
+.param t_back={scase == 6 ? t_sagged+t_low : t_sagged+1u}
+.param v_sag={scase == 6 ? 1.8 : vdd}
+.param t_end_early={scase == 0 ? t_en+4u : (scase == 1 ? t_vdd+5u : t_ibias+4u)}
+.param t_end_late={scase == 3 ? t_gap+5u : (scase == 4 ? t_stop+5u : (scase == 5 ? t_vdd+36.5u : t_back+0.2u))}
+.param t_end={scase <= 2 ? t_end_early : t_end_late}
+
+* READY must be low while VDD is below vdd_floor: 95% of VDD, or in the slow ramp and the brown-out 2.0 V,
+* the lowest VDD trip.
+.param vdd_floor={scase >= 5 ? 2.0 : 0.95*vdd}
 
 * SUPPLIES AND REFERENCE, 1 US RAMPS
-vdd VDD 0 pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
-vddo VDDO 0 pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
-vmid MID 0 pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd/2})
+vdd VDD 0 pwl(0 0 {t_vdd} 0 {t_vdd+1u} {scase == 5 ? 1 : vdd} {t_top} {vdd} {t_sagged} {v_sag} {t_back} {v_sag}
++ {t_back+t_sag} {vdd})
+vddo VDDO VDD dc 0
+bmid MID 0 v=v(vdd)/2
 vddd VDDD 0 pwl(0 0 {t_vddd} 0 {t_vddd+1u} {vddd})
 iref 0 IBIAS pwl(0 0 {t_ibias} 0 {t_ibias+100n} 10u)
+vfloor VDD_FLOOR 0 dc {vdd_floor}
 
 * SEQUENCER AT VDDD
 vclk CLK 0 pulse(0 {vddd} {t_vddd+1u+0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk} {floor((t_stop-t_vddd-1u)*fclk)})
@@ -32,7 +48,7 @@ ven EN 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd} {t_gap} {vddd} {t_gap+1n} 0 {t_gap+1u
 + {t_stop+0.1u} {vddd} {t_stop+0.1u+1n} 0)
 xctrl VDDD CLK RST_N EN BIAS_OK EN_BIAS EN_DRIVE READY ishp_ctrl_cosim
 
-vsrc SRC 0 pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd/2+0.5})
+bsrc SRC 0 v=v(mid)*{1+1/vdd}
 rsrc SRC IN 5k
 
 xdut VDD 0 VDDO 0 VDDD IBIAS IN OUT EN_BIAS EN_DRIVE BIAS_OK ishpinbuffer
@@ -42,10 +58,10 @@ cload OUT 0 30p
 .csparam t_end={t_end}
 
 .control
-save v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready)
+save v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready) v(vdd_floor)
 tran 2n $&t_end 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata sequence.txt v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready)
+wrdata sequence.txt v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready) v(vdd_floor)
 .endc
 .end

@@ -8,16 +8,19 @@ ishpinbuffer wake from EN rising through the enable sequencer
 * wcase 0: IN at VDD/2+0.5 V into 10 kOhm || 30 pF
 * wcase 1: IN at VDD-0.2 V into 30 pF alone, held at 0 V while disabled
 * wcase 2: IN at 0.2 V into 30 pF alone, held at VDD while disabled
+* wcase 3: IN and OUT at 0.1 V into 30 pF alone
+* wcase 4: IN and OUT at VDD-0.1 V into 30 pF alone
+* Into 30 pF alone EN falls again about 1 us after READY, and the run goes on for 2 us with the output disabled.
 .param fclk=20meg wcase=0
-.param vin={wcase == 0 ? vdd/2+0.5 : (wcase == 1 ? vdd-0.2 : 0.2)}
+.param vin={wcase == 0 ? vdd/2+0.5 : (wcase == 1 ? vdd-0.2 : (wcase == 2 ? 0.2 : (wcase == 3 ? 0.1 : vdd-0.1)))}
 .param rl={wcase == 0 ? 10k : 1T}
-.param vstart={wcase == 2 ? vdd : (wcase == 1 ? 0 : vdd/2)}
-.param t_en=2u t_end={t_en+540/fclk+3u}
+.param vstart={wcase == 0 ? vdd/2 : (wcase == 1 ? 0 : (wcase == 2 ? vdd : vin))}
+.param t_en=1u t_off={t_en+540/fclk+1u} t_end={wcase == 0 ? t_off : t_off+2u}
 
 * SEQUENCER AT VDDD
 vclk CLK 0 pulse(0 {vddd} {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 vrst RST_N 0 pwl(0 0 0.2u 0 0.201u {vddd})
-ven EN 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd})
+ven EN 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd} {t_off} {vddd} {t_off+1n} 0)
 xctrl VDDD CLK RST_N EN BIAS_OK EN_BIAS EN_DRIVE READY ishp_ctrl_cosim
 
 vsrc SRC 0 dc {vin}

@@ -137,13 +137,86 @@ def test_sequence_leaves_out_load_settling(tmp_path, capsys, supply):
     supply_current = np.where(np.abs(t - 3e-6) < 0.1e-6, -30e-6, -5e-6)
     supply = np.clip(t / 1e-6, 0, 1) * 3.3
     ready = np.where((t > 0.5e-6) & (t < 0.6e-6), 0.4, np.where(t > 8e-6, 1.2, 0.0))
-    write_table(tmp_path / "sequence.txt", ["time", "v(out)", "v(mid)", "i(vddo)", "v(xdut.xcore.drv)", "v(vdd)", "v(ready)"],
-                [t, out, supply / 2, supply_current, drive, supply, ready])
+    write_table(tmp_path / "sequence.txt", ["time", "v(out)", "v(mid)", "i(vddo)", "v(xdut.xcore.drv)", "v(vdd)", "v(ready)",
+                                            "v(vdd_floor)"],
+                [t, out, supply / 2, supply_current, drive, supply, ready, 3.135 * np.ones_like(t)])
     post.sequence(str(tmp_path))
     found = figures(capsys)
     assert found["out_excursion_off_mv"] == pytest.approx(20.0)
     assert found["vddo_peak_off_ua"] == pytest.approx(30.0)
     assert found["ready_unpowered_mv"] == pytest.approx(400.0)
+
+
+def brown_out(t, ready_low_at):
+    supply = np.interp(t, [0, 1e-6, 13e-6, 17e-6, 28e-6], [0, 3.3, 3.3, 1.8, 1.8])
+    drive = np.where((t > 4e-6) & (t < ready_low_at), 3.3, 0.0)
+    ready = np.where((t > 12e-6) & (t < ready_low_at), 1.2, 0.0)
+    return supply, drive, ready
+
+
+@pytest.mark.parametrize("ready_low_at, expected", [(14e-6, 0.0), (17e-6, 1200.0)])
+def test_sequence_ready_against_the_floor(tmp_path, capsys, supply, ready_low_at, expected):
+    t = np.linspace(0, 28e-6, 28001)
+    vdd, drive, ready = brown_out(t, ready_low_at)
+    write_table(tmp_path / "sequence.txt", ["time", "v(out)", "v(mid)", "i(vddo)", "v(xdut.xcore.drv)", "v(vdd)", "v(ready)",
+                                            "v(vdd_floor)"],
+                [t, vdd / 2, vdd / 2, -5e-6 * np.ones_like(t), drive, vdd, ready, 2.0 * np.ones_like(t)])
+    post.sequence(str(tmp_path))
+    assert figures(capsys)["ready_unpowered_mv"] == pytest.approx(expected)
+
+
+def test_sequence_needs_the_floor(tmp_path, supply):
+    t = np.linspace(0, 28e-6, 2801)
+    vdd, drive, ready = brown_out(t, 14e-6)
+    write_table(tmp_path / "sequence.txt", ["time", "v(out)", "v(mid)", "i(vddo)", "v(xdut.xcore.drv)", "v(vdd)", "v(ready)"],
+                [t, vdd / 2, vdd / 2, -5e-6 * np.ones_like(t), drive, vdd, ready])
+    with pytest.raises(post.m.MeasurementError):
+        post.sequence(str(tmp_path))
+
+
+def supply_ramp(t):
+    return np.interp(t, [0, 2e-6, 28e-6, 30e-6, 56e-6, 58e-6], [1.7, 1.7, 3.0, 3.0, 1.7, 1.7])
+
+
+def write_trip(path, t, supply, good):
+    write_table(path, ["time", "v(vdd)", "v(vddd)", "v(bias_ok)"], [t, supply, 1.2 * np.ones_like(t), good])
+
+
+@pytest.mark.parametrize("rise_at, fall_at", [(2.4, 2.25), (2.1, 2.5)])
+def test_vddtrip_rise_and_fall_not_swapped(tmp_path, capsys, rise_at, fall_at):
+    t = np.linspace(0, 58e-6, 58001)
+    supply = supply_ramp(t)
+    rising = t < 29e-6
+    good = np.where(rising, supply > rise_at, supply > fall_at) * 1.2
+    write_trip(tmp_path / "vddtrip.txt", t, supply, good)
+    post.vddtrip(str(tmp_path))
+    found = figures(capsys)
+    assert found["vdd_trip_rise_v"] == pytest.approx(rise_at, abs=2e-3)
+    assert found["vdd_trip_fall_v"] == pytest.approx(fall_at, abs=2e-3)
+    assert found["vdd_hysteresis_mv"] == pytest.approx(1e3 * (rise_at - fall_at), abs=3)
+
+
+def test_vddtrip_fails_on_chatter(tmp_path):
+    t = np.linspace(0, 58e-6, 58001)
+    supply = supply_ramp(t)
+    good = ((supply > 2.3) & ~((t > 40e-6) & (t < 41e-6))) * 1.2
+    write_trip(tmp_path / "vddtrip.txt", t, supply, good)
+    with pytest.raises(post.m.MeasurementError):
+        post.vddtrip(str(tmp_path))
+
+
+def test_vddtrip_fails_when_bias_ok_never_falls(tmp_path):
+    t = np.linspace(0, 58e-6, 58001)
+    supply = supply_ramp(t)
+    write_trip(tmp_path / "vddtrip.txt", t, supply, np.where(t > 10e-6, 1.2, 0.0))
+    with pytest.raises(post.m.MeasurementError):
+        post.vddtrip(str(tmp_path))
+
+
+def test_vddtrip_fails_on_a_garbled_table(tmp_path):
+    (tmp_path / "vddtrip.txt").write_text(open(os.path.join(os.path.dirname(__file__), "cases", "garbled.txt")).read())
+    with pytest.raises(post.m.MeasurementError):
+        post.vddtrip(str(tmp_path))
 
 
 def test_cli_fails_on_unknown_bench_and_missing_data(tmp_path):
@@ -172,6 +245,39 @@ def test_wake_ready_margin_sign(tmp_path, capsys, supply, ready_at):
     assert found["out_excursion_off_mv"] == pytest.approx(4.0)
     assert found["vddo_peak_off_ua"] == pytest.approx(6.0)
     assert found["ibias_pd_mv"] == pytest.approx(15.0)
+    assert "out_excursion_disable_mv" not in found
+
+
+def wake_with_disable(t, kick, spike_at):
+    enable = np.where((t > 1e-6) & (t < 12e-6), 1.2, 0.0)
+    drive = np.where((t > 4e-6) & (t < 12.01e-6), 3.3, 0.0)
+    ready = np.where((t > 9e-6) & (t < 12e-6), 1.2, 0.0)
+    out = np.where(t < 4e-6, 0.1, exponential_step(t, 4e-6, 200e-9, 0.1, 0.104))
+    out = out + np.where(t > 12.3e-6, kick, 0.0)
+    supply_current = np.where((t > 4e-6) & (t < 12.01e-6), -60e-6, -5e-6)
+    supply_current = np.where(np.abs(t - spike_at) < 20e-9, -40e-6, supply_current)
+    return [t, enable, ready, out, np.where(t < 0.5e-6, 0.015, 0.9), supply_current, drive]
+
+
+@pytest.mark.parametrize("kick, spike_at, current", [(-0.03, 12.1e-6, 5.0), (0.02, 12.5e-6, 40.0)])
+def test_wake_disable_from_drv_falling(tmp_path, capsys, supply, kick, spike_at, current):
+    t = np.linspace(0, 14e-6, 140001)
+    write_table(tmp_path / "wake.txt", ["time", "v(en)", "v(ready)", "v(out)", "v(ibias)", "i(vddo)", "v(xdut.xcore.drv)"],
+                wake_with_disable(t, kick, spike_at))
+    post.wake(str(tmp_path))
+    found = figures(capsys)
+    assert found["out_excursion_disable_mv"] == pytest.approx(1e3 * abs(kick), rel=0.01)
+    assert found["vddo_peak_disable_ua"] == pytest.approx(current)
+    assert found["out_excursion_off_mv"] == pytest.approx(0.0)
+    assert found["ready_margin_us"] > 0
+
+
+def test_wake_disable_needs_time_after_the_fall(tmp_path, supply):
+    t = np.linspace(0, 13e-6, 130001)
+    write_table(tmp_path / "wake.txt", ["time", "v(en)", "v(ready)", "v(out)", "v(ibias)", "i(vddo)", "v(xdut.xcore.drv)"],
+                wake_with_disable(t, 0.01, 12.5e-6))
+    with pytest.raises(post.m.MeasurementError):
+        post.wake(str(tmp_path))
 
 
 @pytest.mark.parametrize("delays", [(2e-9, 5e-9), (6e-9, 1e-9)])
