@@ -12,8 +12,8 @@ DRAWN := ishp_core ishp_lvlshift
 # of two copies of the project at once must not share that folder.
 KLAYOUT_TMP := $(abspath $(BUILD))/tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit \
-           model logic flow
+BENCHES := function iq step loop gbw gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit \
+           vddtrip model logic flow
 
 .PHONY: all setup netlists layout picture schematics plots datasheet sheet lvs ctrl stdcell test unit signoff pending crossings clean $(BENCHES)
 
