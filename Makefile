@@ -11,7 +11,9 @@ DRAWN := ishp_core ishp_lvlshift
 # The kit's PCell library writes a fixed file name into the temporary folder at start-up, so KLayout runs
 # of two copies of the project at once must not share that folder.
 KLAYOUT_TMP := $(abspath $(BUILD))/tmp
-KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+           KLAYOUT_PYTHONPATH=$(abspath layout) klayout -zz
+LAYOUT_SCRIPTS := $(filter-out layout/render.py,$(wildcard layout/*.py))
 BENCHES := function iq step loop gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit \
            model logic flow
 
@@ -33,9 +35,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # LAYOUT
 layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/ishp_core.py
+# Every cell is drawn by layout/CELL.py, which imports the helpers and the leaves it places.
+$(BUILD)/gds/%.gds: layout/%.py $(LAYOUT_SCRIPTS)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -rd cell=$* -r $<
+	$(KLAYOUT) -r $<
 	@test -s $@
 
 # PICTURE OF THE MACRO FOR THE DOCUMENTS
