@@ -16,6 +16,8 @@ C {ipin.sym} -60 610 0 0 {name=p9 lab=DRV}
 C {ipin.sym} -60 670 0 0 {name=p10 lab=DRVB}
 C {ipin.sym} -60 80 0 0 {name=p11 lab=EB}
 C {ipin.sym} -60 240 0 0 {name=p12 lab=EBB}
+C {iopin.sym} 980 60 0 0 {name=p13 lab=VDDO}
+C {iopin.sym} 980 120 0 0 {name=p14 lab=VSSO}
 N -40 0 980 0 {lab=VDD}
 N -40 410 980 410 {lab=VSS}
 C {lab_pin.sym} -40 410 0 0 {name=l1 sig_type=std_logic lab=VSS}
@@ -24,12 +26,14 @@ C {lab_pin.sym} -40 530 0 0 {name=l2 sig_type=std_logic lab=VDD}
 N -40 940 980 940 {lab=VSS}
 T {VFP STACK} 110 -60 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 80 0 0 {name=MRP l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 170 50 170 0 {lab=VDD}
-N 170 80 170 50 {lab=VDD}
+N 170 50 170 25 {lab=VDDO}
+C {lab_pin.sym} 170 25 0 0 {name=l40 sig_type=std_logic lab=VDDO}
+N 170 80 170 50 {lab=VDDO}
 N 130 80 130 145 {lab=PS}
 N 130 145 170 145 {lab=PS}
 N 170 110 170 145 {lab=PS}
-T {output PMOS replica, 1:12} 180 116 0 0 0.2 0.2 {}
+T {output PMOS replica, 1:12,
+a finger of the XMP row} 180 116 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 210 0 0 {name=MRAP l=1u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 170 145 170 180 {lab=PS}
 N 170 210 220 210 {lab=VDD}
@@ -104,9 +108,12 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 770 340 0 0 {name=MRN l=1u w=2.5u ng=1 m=1 model=
 N 790 275 790 310 {lab=NS}
 N 750 340 750 275 {lab=NS}
 N 750 275 790 275 {lab=NS}
-N 790 370 790 410 {lab=VSS}
-N 790 340 790 370 {lab=VSS}
-T {output NMOS replica, 1:12} 800 376 0 0 0.2 0.2 {}
+N 790 370 790 390 {lab=VSSO}
+C {lab_pin.sym} 790 390 0 0 {name=l41 sig_type=std_logic lab=VSSO}
+N 790 340 840 340 {lab=VSS}
+C {lab_pin.sym} 840 340 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {output NMOS replica, 1:12,
+a finger of the XMN row} 800 376 0 0 0.2 0.2 {}
 N 750 145 660 145 {lab=VFN}
 C {lab_wire.sym} 730 145 0 0 {name=l13 sig_type=std_logic lab=VFN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 340 0 0 {name=MNDF l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
