@@ -108,7 +108,8 @@ off at any input} 800 595 0 0 0.2 0.2 {}
 T {CONSTANT GM} 1380 14 0 0 0.3 0.3 {}
 T {Each switch takes its own pair's tail near the far rail and a mirror feeds it into a
 boost section of the other pair. The boost sections have no switch, so no loop forms
-between the two switches. Each section runs at its main pair's current density.} 1380 44 0 0 0.2 0.2 {}
+between the two switches. Each section runs at its main pair's current density.
+Small bleeds into the mirrors keep both sections and the mirror inputs biased.} 1380 44 0 0 0.2 0.2 {}
 T {SWITCH REFERENCES} 1380 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 200 0 0 {name=MRFP l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 200 0 0 {name=l101 sig_type=std_logic lab=VBPT}
@@ -199,17 +200,17 @@ C {lab_pin.sym} 2040 910 0 1 {name=l156 sig_type=std_logic lab=SPB}
 T {1.25 x XMP1} 2060 925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1030 0 0 {name=MKN l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 1030 0 0 {name=l157 sig_type=std_logic lab=VBNT}
-C {lab_pin.sym} 1440 1000 0 1 {name=l158 sig_type=std_logic lab=SNB}
+C {lab_pin.sym} 1440 1000 0 1 {name=l158 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 1440 1060 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 1030 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {0.5 uA keeps the idle
-section biased} 1460 1045 0 0 0.2 0.2 {}
+T {0.5 uA bleed into the QP mirror keeps
+the idle P section biased and QP defined} 1460 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1030 0 0 {name=MKP l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 1030 0 0 {name=l161 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1840 1000 0 1 {name=l162 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1840 1060 0 1 {name=l163 sig_type=std_logic lab=SPB}
+C {lab_pin.sym} 1840 1060 0 1 {name=l163 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 1840 1030 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {0.5 uA} 1860 1045 0 0 0.2 0.2 {}
+T {0.5 uA bleed into the QN mirror} 1860 1045 0 0 0.2 0.2 {}
 T {POWER-DOWN} 1380 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 1180 0 0 {name=MPDB l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 1180 0 0 {name=l165 sig_type=std_logic lab=EB}
