@@ -18,7 +18,10 @@ ishpinbuffer wake from EN rising through the enable sequencer
 .param t_en=1u t_off={t_en+540/fclk+1u} t_end={wcase == 0 ? t_off : t_off+2u}
 
 * SEQUENCER AT VDDD
-vclk CLK 0 pulse(0 {vddd} {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+* The clock is a sine, which sets no breakpoints, so its edges are taken at the time steps. The largest
+* step is 0.4 of a period, so every half period holds a time step and no edge is lost. CLK drives no
+* analog load.
+vclk CLK 0 sin({vddd/2} {vddd/2} {fclk} 0 0 -90)
 vrst RST_N 0 pwl(0 0 0.2u 0 0.201u {vddd})
 ven EN 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd} {t_off} {vddd} {t_off+1n} 0)
 xctrl VDDD CLK RST_N EN BIAS_OK EN_BIAS EN_DRIVE READY ishp_ctrl_cosim
@@ -32,10 +35,11 @@ cload OUT 0 30p
 .ic v(out)={vstart}
 
 .csparam t_end={t_end}
+.csparam t_max={min(10n, 0.4/fclk)}
 
 .control
 save v(en) v(ready) v(out) v(ibias) i(vddo) v(xdut.xcore.drv)
-tran 2n $&t_end 0 10n
+tran 2n $&t_end 0 $&t_max
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(en) v(ready) v(out) v(ibias) i(vddo) v(xdut.xcore.drv)
