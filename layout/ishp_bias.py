@@ -9,8 +9,8 @@ from draw import (GRID, centre, gate_strap, ntap, pcell_boxes, place_mos, port, 
 # Rows from the bottom: VSS rail, NMOS mirror, channel T1, NMOS cascodes and small NMOS, inner VSS rail,
 # channel T2, PMOS cascodes beside the two rppd and XMOKD, channel T3, PMOS mirror and small PMOS, VDD
 # rail. The VDD-good detector fills the right end: XMVK and XMVK2 in the cascode row over the mirror,
-# XMVS over XMCN as its cascode, and XMVP above XMCP. Gates and drains drop to the channel below their row. Metal2 runs horizontal in the channels,
-# Metal3 vertical between them and out to the pins.
+# XMVS over XMCN as its cascode, and XMVP above XMCP. Gates and drains drop to the channel below their
+# row. Metal2 runs horizontal in the channels, Metal3 vertical between them and out to the pins.
 
 def draw_ishp_bias(layout):
     cell = layout.create_cell("ishp_bias")
