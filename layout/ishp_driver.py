@@ -19,11 +19,14 @@ def draw_ishp_driver(layout):
     N_OUT = (30.0, 1.0, 12)        # XMN
     P_REPLICA = (10.0, 1.0)        # XMRP, one XMP finger
     N_REPLICA = (2.5, 1.0)         # XMRN, one XMN finger
-    P_UNIT = (3.0, 1.0)            # fingers of XMRAP (2), XMFP (3), XMAP (3)
-    N_UNIT = (1.0, 1.0)            # fingers of XMRAN (2), XMFN (3), XMAN (3)
+    P_FLOAT = (3.3, 1.0)           # fingers of XMFP (4), XMAP (4)
+    P_STACK = (3.0, 1.0)           # fingers of XMRAP (2)
+    N_FLOAT = (1.1, 1.0)           # fingers of XMFN (4), XMAN (4)
+    N_STACK = (1.0, 1.0)           # fingers of XMRAN (2)
     P_SOURCE = (19.0, 4.0, 2)      # XMSP
     N_SOURCE = (9.5, 8.0, 1)       # XMSN
     SWITCH = (1.0, 0.5)
+    WEAK = (0.5, 2.0)              # XMPDS
     WIDE = (2.0, 0.5)              # XMCP, XMR1, XMR2, XMIP
     RZ = (1.0, 13.0)               # XRZP, XRZN
     CC = (57.7, 57.7)              # XCCP, XCCN
@@ -33,7 +36,9 @@ def draw_ishp_driver(layout):
     rail, rail_gap = 2.0, 0.4
     pitch = 0.45                   # Metal2 tracks
     gap = 0.6                      # between device islands
+    loop_gap, p_gap = 0.44, 0.43   # loop rows and PMOS switch row, inside the VDD well
     left = 14.02                   # first Activ of every row
+    well_edge = 39.72              # right side of the VDD well, where the output rows start
     middle = height / 2
     mim_gap = 4.0                  # between the two MIMs, room for the plate exits
     exits = (16.0, 20.0)           # x of the XCCP and XCCN plate exits, apart by TopMetal1 spacing
@@ -85,7 +90,7 @@ def draw_ishp_driver(layout):
         return mos
 
 
-    def small_row(kind, devices, y, hanging, gate_side, rail, tracks, end):  # rail: (net, tap y)
+    def small_row(kind, devices, y, hanging, gate_side, rail, tracks, end, spacing=gap):  # rail: (net, tap y)
         x, placed = left, []
         for name, size, source, gate, drain in devices:
             mos = device(kind, size, x, y, hanging, gate_side)
@@ -98,7 +103,7 @@ def draw_ishp_driver(layout):
                 link(drain, tracks[drain], *end(strip))
             link(gate, tracks[gate], *gate_end(mos))
             placed.append(mos)
-            x = mos.active.right + gap
+            x = mos.active.right + spacing
         return placed
 
     def dummy(mos):  # gate, source and drain joined, so LVS drops it
@@ -115,19 +120,20 @@ def draw_ishp_driver(layout):
     ptap(cell, 0.3, 0.3, width - 0.6, rail - 0.6)
 
     # PMOS LOOP ROW
-    # Loop fingers interleaved (A = XMAP, F = XMFP, R = XMRAP) between dummies, in the VDD well
+    # Loop fingers interleaved (A = XMAP, F = XMFP, R = XMRAP) between dummies, in the VDD well. The
+    # pattern is symmetric, so every device has its centroid in the middle of the row.
     above = {"VDD": p_top + 1.8, "PS": p_top + 1.35, "XT": p_top + 0.9, "GP": p_top + 0.45}
-    below = {"VFP": p_top - P_UNIT[0] - 1.3, "XB": p_top - P_UNIT[0] - 1.75,
-             "GN": p_top - P_UNIT[0] - 2.2, "FPG": p_top - P_UNIT[0] - 2.65}
+    below = {"VFP": p_top - P_FLOAT[0] - 1.3, "XB": p_top - P_FLOAT[0] - 1.75,
+             "GN": p_top - P_FLOAT[0] - 2.2, "FPG": p_top - P_FLOAT[0] - 2.65}
     loop = {"A": ("GP", "FPG", "GN"), "F": ("XT", "VFP", "XB"), "R": ("PS", "VFP", "VFP")}
-    pattern = "AFRAFRFA"
+    pattern = "AFRAFFARFA"
 
-    vdd_dummies = [dummy(device("pmosHV", P_UNIT, left, p_top, True, "bottom"))]
-    x = vdd_dummies[0].active.right + gap
+    vdd_dummies = [dummy(device("pmosHV", P_FLOAT, left, p_top, True, "bottom"))]
+    x = vdd_dummies[0].active.right + loop_gap
     p_loop = []
     for name in pattern:
         source, gate, drain = loop[name]
-        mos = device("pmosHV", P_UNIT, x, p_top, True, "bottom")
+        mos = device("pmosHV", P_STACK if name == "R" else P_FLOAT, x, p_top, True, "bottom")
         link(source, above[source], *top_end(mos.source[0]))
         if gate == drain:
             join_gate(mos, [mos.drain[0]])
@@ -135,15 +141,15 @@ def draw_ishp_driver(layout):
             link(gate, below[gate], *gate_end(mos))
         link(drain, below[drain], *bottom_end(mos.drain[0]))
         p_loop.append(mos)
-        x = mos.active.right + gap
-    vdd_dummies.append(dummy(device("pmosHV", P_UNIT, x, p_top, True, "bottom")))
+        x = mos.active.right + loop_gap
+    vdd_dummies.append(dummy(device("pmosHV", P_FLOAT, x, p_top, True, "bottom")))
     for mos in vdd_dummies:
         link("VDD", above["VDD"], *top_end(mos.source[0]))
     loop_right = vdd_dummies[-1].active.right
 
     # PMOS BIAS, SWITCHES AND LOGIC
     # Sources rise to their own tap, and gates and drains drop to the tracks below XMSP.
-    p_row = [("XMSP", P_SOURCE, "VDD", "VBP", "VFN"), ("XMPDS", SWITCH, "VDD", "EB", "PS"),
+    p_row = [("XMSP", P_SOURCE, "VDD", "VBP", "VFN"), ("XMPDS", WEAK, "VDD", "EB", "PS"),
              ("XMPDF", SWITCH, "VDD", "EB", "VFP"), ("XMOFP", SWITCH, "VDD", "DRV", "FPG"),
              ("XMTPP", SWITCH, "FPG", "DRVB", "VFP"), ("XMTNP", SWITCH, "FNG", "DRVB", "VFN"),
              ("XMGP", SWITCH, "VDD", "BG", "BGB"), ("XMR1", WIDE, "VDD", "EDB", "NR"),
@@ -152,9 +158,10 @@ def draw_ishp_driver(layout):
     p_tap_y = p2_top + 1.0
     p_low = p2_top - P_SOURCE[0] / P_SOURCE[2] - 1.1
     p_tracks = {net: p_low - k * pitch for k, net in enumerate(p_nets)}
-    p_small = small_row("pmosHV", p_row, p2_top, True, "bottom", ("VDD", p_tap_y), p_tracks, bottom_end)
-    vdd_well = [left - 1.0, p2_top - P_SOURCE[0] / P_SOURCE[2] - 0.62,
-                max(loop_right, p_small[-1].active.right) + 0.62, height - 0.03]
+    p_small = small_row("pmosHV", p_row, p2_top, True, "bottom", ("VDD", p_tap_y), p_tracks, bottom_end, p_gap)
+    if max(loop_right, p_small[-1].active.right) + 0.62 > well_edge + GRID:
+        raise ValueError("loop or switch row runs past the VDD well")
+    vdd_well = [left - 1.0, p2_top - P_SOURCE[0] / P_SOURCE[2] - 0.62, well_edge, height - 0.03]
 
     # OUTPUT PMOS ROW
     # One diffusion row in the VDDO well: a dummy on PS, XMRP, XMP and a dummy on VDDO, abutted so that
@@ -190,19 +197,19 @@ def draw_ishp_driver(layout):
             "NS": n_top + 4.2, "DRVB": n_top + 4.65}
     loop = {"A": ("GN", "FNG", "GP"), "F": ("XB", "VFN", "XT"), "R": ("NS", "VFN", "VFN")}
 
-    vss_dummies = [dummy(device("nmosHV", N_UNIT, left, n_top, True, "top"))]
-    x = vss_dummies[0].active.right + gap
+    vss_dummies = [dummy(device("nmosHV", N_FLOAT, left, n_top, True, "top"))]
+    x = vss_dummies[0].active.right + loop_gap
     for name in pattern:
         source, gate, drain = loop[name]
-        mos = device("nmosHV", N_UNIT, x, n_top, True, "top")
+        mos = device("nmosHV", N_STACK if name == "R" else N_FLOAT, x, n_top, True, "top")
         link(source, under[source], *bottom_end(mos.source[0]))
         if gate == drain:
             join_gate(mos, [mos.drain[0]])
         else:
             link(gate, over[gate], *gate_end(mos))
         link(drain, over[drain], *top_end(mos.drain[0]))
-        x = mos.active.right + gap
-    vss_dummies.append(dummy(device("nmosHV", N_UNIT, x, n_top, True, "top")))
+        x = mos.active.right + loop_gap
+    vss_dummies.append(dummy(device("nmosHV", N_FLOAT, x, n_top, True, "top")))
     vss_strap = vss_dummies[-1].drain[0].center().x
 
     for mos in vss_dummies:
