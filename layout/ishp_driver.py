@@ -38,7 +38,7 @@ def draw_ishp_driver(layout):
     gap = 0.6                      # between device islands
     loop_gap, p_gap = 0.44, 0.43   # loop rows and PMOS switch row, inside the VDD well
     left = 14.02                   # first Activ of every row
-    well_edge = 39.72              # right side of the VDD well, where the output rows start
+    well_edge = 39.72              # right side of the VDD well, ahead of the output rows
     middle = height / 2
     mim_gap = 4.0                  # between the two MIMs, room for the plate exits
     exits = (16.0, 20.0)           # x of the XCCP and XCCN plate exits, apart by TopMetal1 spacing
@@ -121,7 +121,7 @@ def draw_ishp_driver(layout):
 
     # PMOS LOOP ROW
     # Loop fingers interleaved (A = XMAP, F = XMFP, R = XMRAP) between dummies, in the VDD well. The
-    # pattern is symmetric, so every device has its centroid in the middle of the row.
+    # pattern reads the same from either end, which puts the centroid of every device in the middle.
     above = {"VDD": p_top + 1.8, "PS": p_top + 1.35, "XT": p_top + 0.9, "GP": p_top + 0.45}
     below = {"VFP": p_top - P_FLOAT[0] - 1.3, "XB": p_top - P_FLOAT[0] - 1.75,
              "GN": p_top - P_FLOAT[0] - 2.2, "FPG": p_top - P_FLOAT[0] - 2.65}
