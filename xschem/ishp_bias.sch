@@ -20,6 +20,13 @@ C {opin.sym} 1550 990 0 0 {name=p13 lab=BG}
 C {opin.sym} 1550 1210 0 0 {name=p14 lab=BIAS_OK}
 T {REFERENCE} 60 -90 0 0 0.4 0.4 {}
 T {NMOS MIRRORS AND PMOS DIODES} 470 -90 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 900 0 0 {name=MPDVA l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 900 0 0 {name=l501 sig_type=std_logic lab=EB}
+C {lab_pin.sym} 1940 870 0 1 {name=l502 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1940 930 0 1 {name=l503 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 1940 900 0 1 {name=l504 sig_type=std_logic lab=VDD}
+T {weak switch, VA at a rail
+in power-down} 1960 915 0 0 0.2 0.2 {}
 N 40 230 170 230 {lab=IBIAS}
 N 170 230 310 230 {lab=IBIAS}
 N 310 230 370 230 {lab=IBIAS}

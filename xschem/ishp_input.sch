@@ -55,8 +55,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 750 690 0 1 {name=MP2 l=4u w=32u ng=4 m=1 model=s
 C {lab_pin.sym} 490 690 0 0 {name=l13 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 770 690 0 1 {name=l14 sig_type=std_logic lab=IN}
 T {P PAIR} 590 745 0 0 0.3 0.3 {}
-T {wider than the N pair
-for similar gm} 570 775 0 0 0.2 0.2 {}
+T {wider than the N pair for similar gm. The
+wells sit on VDD: a well that follows SP swings
+by up to VDD at enable and disable and kicks FB} 570 775 0 0 0.2 0.2 {}
 T {matched to XMP1} 775 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 770 0 1 {name=MK1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 770 0 0 {name=MK2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -160,7 +161,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1820 660 0 0 {name=MSWP l=4u w=32u ng=4 m=1 model
 C {lab_pin.sym} 1800 660 0 0 {name=l129 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 1840 630 0 1 {name=l130 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1840 690 0 1 {name=l131 sig_type=std_logic lab=QN}
-C {lab_pin.sym} 1840 660 0 1 {name=l132 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1840 660 0 1 {name=l132 sig_type=std_logic lab=VDD}
 T {as XMP1: takes the P tail
 when IN rises above VREFP} 1860 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 760 0 0 {name=MQN1 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -191,12 +192,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1820 910 0 0 {name=MPB1 l=4u w=40u ng=4 m=1 model
 C {lab_pin.sym} 1800 910 0 0 {name=l149 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1840 880 0 1 {name=l150 sig_type=std_logic lab=SPB}
 C {lab_pin.sym} 1840 940 0 1 {name=l151 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 1840 910 0 1 {name=l152 sig_type=std_logic lab=SPB}
+C {lab_pin.sym} 1840 910 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 910 0 0 {name=MPB2 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2000 910 0 0 {name=l153 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2040 880 0 1 {name=l154 sig_type=std_logic lab=SPB}
 C {lab_pin.sym} 2040 940 0 1 {name=l155 sig_type=std_logic lab=BR}
-C {lab_pin.sym} 2040 910 0 1 {name=l156 sig_type=std_logic lab=SPB}
+C {lab_pin.sym} 2040 910 0 1 {name=l156 sig_type=std_logic lab=VDD}
 T {1.25 x XMP1} 2060 925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1030 0 0 {name=MKN l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 1030 0 0 {name=l157 sig_type=std_logic lab=VBNT}
@@ -232,8 +233,20 @@ C {lab_pin.sym} 2000 1180 0 0 {name=l177 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 2040 1150 0 1 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2040 1210 0 1 {name=l179 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 2040 1180 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {weak switches hold both boost sections
-and both references at a rail} 1460 1225 0 0 0.2 0.2 {}
+T {weak switches hold both boost sections,
+both references and both mirror inputs at a rail} 1460 1225 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 690 0 1 {name=l300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 690 0 0 {name=l301 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 1180 0 0 {name=MNDQ l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 1180 0 0 {name=l401 sig_type=std_logic lab=EBB}
+C {lab_pin.sym} 2240 1150 0 1 {name=l402 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 2240 1210 0 1 {name=l403 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 1180 0 1 {name=l404 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 1180 0 0 {name=MPDQ l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 1180 0 0 {name=l405 sig_type=std_logic lab=EB}
+C {lab_pin.sym} 2440 1150 0 1 {name=l406 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2440 1210 0 1 {name=l407 sig_type=std_logic lab=QP}
+C {lab_pin.sym} 2440 1180 0 1 {name=l408 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 380 160 0 0 {name=l32 sig_type=std_logic lab=TL}
 C {lab_wire.sym} 920 160 0 0 {name=l33 sig_type=std_logic lab=TR}
 C {lab_wire.sym} 590 340 0 0 {name=l34 sig_type=std_logic lab=SN}
@@ -298,13 +311,10 @@ N 630 580 640 580 {lab=VDD}
 N 640 580 640 550 {lab=VDD}
 N 640 550 630 550 {lab=VDD}
 N 630 550 630 530 {lab=VDD}
-N 530 690 540 690 {lab=SP}
-N 540 690 540 660 {lab=SP}
-N 540 660 530 660 {lab=SP}
-N 730 690 720 690 {lab=SP}
-N 720 690 720 660 {lab=SP}
-N 720 660 730 660 {lab=SP}
 N 530 660 530 640 {lab=SP}
+N 530 690 560 690 {lab=VDD}
+N 730 690 700 690 {lab=VDD}
+N 730 640 730 660 {lab=SP}
 N 530 640 590 640 {lab=SP}
 N 590 640 630 640 {lab=SP}
 N 630 640 730 640 {lab=SP}
