@@ -285,8 +285,8 @@ def test_compose_fails_without_the_core(tmp_path):
 
 
 def test_parameter_file_lists_overrides():
-    text = model.parameter_file({"SLEW_RISE_V_US": 2.5, "GBW_P_MHZ": 0.75})
-    assert text == "    .GBW_P_MHZ(0.75),\n    .SLEW_RISE_V_US(2.5)\n"
+    text = model.parameter_file({"SLEW_RISE_V_US": 2.5, "GBW_MID_MHZ": 0.75})
+    assert text == "    .GBW_MID_MHZ(0.75),\n    .SLEW_RISE_V_US(2.5)\n"
 
 
 # THE MODEL ITSELF, ON KNOWN PARAMETERS

@@ -11,7 +11,7 @@ module known_tb;
     ishpinbuffer #(
         .GBW_LOW_MHZ(1.0), .GBW_MID_MHZ(3.0), .GBW_HIGH_MHZ(2.0),
         .BUMP_LOW_MHZ(0.5), .BUMP_HIGH_MHZ(1.0),
-        .SWITCH_LOW_V(1.0), .SWITCH_HIGH_V(1.0), .SWITCH_SPAN_V(0.4),
+        .SWITCH_LOW_V(1.0), .SWITCH_HIGH_V(0.9), .SWITCH_SPAN_V(0.4),
         .END_DROP_LOW_PCT(50.0), .END_DROP_HIGH_PCT(25.0), .END_SPAN_V(0.1),
         .POLE2_MHZ(1000.0),
         .SLEW_RISE_V_US(2.0), .SLEW_FALL_V_US(4.0),
@@ -41,8 +41,8 @@ module known_tb;
         #5000  vin = 1.66;               // 35 us: small step, middle
         #5000  vin = 0.99;               // 40 us
         #5000  vin = 1.0;                // 45 us: small step, centre of the lower handover
-        #5000  vin = 2.29;               // 50 us
-        #5000  vin = 2.3;                // 55 us: small step, centre of the upper handover
+        #5000  vin = 2.39;               // 50 us
+        #5000  vin = 2.4;                // 55 us: small step, centre of the upper handover
         #5000  vin = 0.21;               // 60 us
         #5000  vin = 0.2;                // 65 us: small step down, low end of the range
         #5000  vin = 3.09;               // 70 us
