@@ -9,8 +9,9 @@ from draw import (GRID, centre, gate_strap, ntap, pcell_boxes, place_mos, port, 
 # Rows from the bottom: VSS rail, NMOS mirror, channel T1, NMOS cascodes and small NMOS, inner VSS rail,
 # channel T2, PMOS cascodes beside the two rppd and XMOKD, channel T3, PMOS mirror and small PMOS, VDD
 # rail. The VDD-good detector fills the right end: XMVK and XMVK2 in the cascode row over the mirror,
-# XMVS over XMCN as its cascode, and XMVP above XMCP. Gates and drains drop to the channel below their
-# row. Metal2 runs horizontal in the channels, Metal3 vertical between them and out to the pins.
+# XMVS over XMCN as its cascode, and XMVP with its power-down switch XMPDVA above XMCP. Gates and
+# drains drop to the channel below their row. Metal2 runs horizontal in the channels, Metal3 vertical
+# between them and out to the pins.
 
 def draw_ishp_bias(layout):
     cell = layout.create_cell("ishp_bias")
@@ -29,6 +30,7 @@ def draw_ishp_bias(layout):
     XMP3 = (20.0, 4.0)                       # two fingers
     XMCP = (0.5, 40.0)
     XMVP = (0.5, 6.5)
+    XMPDVA = (0.5, 2.0)
     XMVK = (2.0, 8.0)
     XMVK2 = (0.5, 8.0)
     XMVS = (2.0, 2.0)
@@ -168,9 +170,10 @@ def draw_ishp_bias(layout):
     # XMVP hangs from the VDD rail over XMCP, its drain on the VA column
     x_va = xmvk2.active.right + 2.5
     xmvp = place_mos(cell, "pmosHV", *XMVP, 1, x_va + 0.15 - (XMVP[1] + 0.68), p1_y + P_UNIT - XMVP[0])
+    xmpdva = place_mos(cell, "pmosHV", *XMPDVA, 1, xmvp.active.right - 0.3, xmvp.active.bottom, mirror=True)
     row_p1 = [dummy_pl, mirror_p, dummy_pr, xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3, xmcp,
-              xmvp]
-    for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3, xmvp):
+              xmvp, xmpdva]
+    for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3, xmvp, xmpdva):
         gate_strap(cell, mos, "bottom")
     width = max(dummy_nr.active.right, xmcp.active.right) + edge
 
@@ -230,7 +233,7 @@ def draw_ishp_bias(layout):
         gate_strap(cell, dummy, "top")
         for strip in dummy.source + dummy.drain:
             to_rail(strip, vdd_rail)
-    for mos in (mirror_p, xmpd1, xmpd3, xmpd5, xmgp, xmp2, xmp3, xmcp, xmvp):
+    for mos in (mirror_p, xmpd1, xmpd3, xmpd5, xmgp, xmp2, xmp3, xmcp, xmvp, xmpdva):
         for strip in mos.source:
             to_rail(strip, vdd_rail)
     to_rail(xmvk.source[0], inner_rail)
@@ -253,6 +256,7 @@ def draw_ishp_bias(layout):
     x_vbp = cascodes_n[3].drain[0].center().x
     x_ebb = cascodes_n[2].active.left - 4.0
     x_eb = xmpd5.active.left - 0.3
+    x_pdva = xmpdva.gate.center().x
     x_cmp = cascodes_n[5].active.right + 2.0
     x_bg = xmok.active.left - 0.05
     x_bias_ok = xmokd.drain[0].center().x
@@ -307,7 +311,7 @@ def draw_ishp_bias(layout):
     run(row3["VBP"], [down(xmpd3.drain[0]), down(xmp3.drain[0]), gate(xmp3)], [x_vbp, pins["VBP"]])
     run(row3["BG"], [down(xmgp.drain[0])], [x_bg, pins["BG"]])
     run(row3["CMP"], [gate(xmgp), down(xmcp.drain[0])], [x_cmp])
-    run(row3["EB"], [gate(mos) for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6)], [x_eb])
+    run(row3["EB"], [gate(mos) for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6)], [x_eb, x_pdva])
 
     # Channel to channel and up to the pins
     column(pins["VBPT"], row2["VBPT"], height - 0.1)
@@ -333,6 +337,10 @@ def draw_ishp_bias(layout):
     rect(cell, "Metal1", (pad.left, pad.bottom, strip.right, pad.bottom + 0.26))
     via(cell, x_va, pad.bottom + 0.145, "Metal1", "Metal3")
     column(x_va, row["VA"], pad.bottom + 0.145)
+
+    # XMPDVA shares the VA strip of XMVP, its gate up from the EB track
+    via(cell, *gate(xmpdva), "Metal1", "Metal3")
+    column(x_pdva, row3["EB"], xmpdva.gate.center().y)
 
     # XMCP gate to the inner rail
     via(cell, vss_x, xmcp.gate.center().y, "Metal1", "Metal3")

@@ -7,11 +7,12 @@ from draw import Mos, gate_strap, ntap, place_mos, port, ptap, rect, sd_strap, v
 #
 # Bands from the bottom: VSS rail, sinks XMS with the cascodes XMK at their right end; N pair with
 # its boost pair above it, the halves of its tail either side and a half of XMSWN over each; P pair
-# and XMSWP in their well on SP; P boost pair in its well on SPB, with the N mirror XMQN to its
-# right; VDD well with the P mirror XMQP, XMPT, mirror XMM with the cascodes XMC at its right end,
-# VDD rail. The pairs are point-symmetric about their centre, and the Metal3 columns that join the
-# bands are mirror-symmetric about the pairs' axis. The switch references and the small devices sit
-# beside the tail halves and XMPT, and their nets climb on columns at the left and right edges.
+# and XMSWP in a well of their own; P boost pair in another, with the N mirror XMQN to its right;
+# VDD well with the P mirror XMQP, XMPT, mirror XMM with the cascodes XMC at its right end, VDD
+# rail. Both pair wells are tied to VDD by a Metal2 track across their taps. The pairs are
+# point-symmetric about their centre, and the Metal3 columns that join the bands are
+# mirror-symmetric about the pairs' axis. The switch references and the small devices sit beside the
+# tail halves and XMPT, and their nets climb on columns at the left and right edges.
 
 def draw_ishp_input(layout):
     cell = layout.create_cell("ishp_input")
@@ -37,7 +38,7 @@ def draw_ishp_input(layout):
     DIODE_P = (4.0, 8.0, 1)        # XMDP
     BLEED_N = (1.0, 8.0, 1)        # XMKN
     BLEED_P = (2.0, 4.0, 1)        # XMKP
-    SWITCH = (0.5, 2.0, 1)         # the twelve power-down switches, weak
+    SWITCH = (0.5, 2.0, 1)         # the fourteen power-down switches, weak
 
     GAP = 0.5                      # Activ to Activ beside a dummy
     ROW_GAP = 1.6                  # Activ to Activ of two rows whose gate straps face each other
@@ -207,7 +208,7 @@ def draw_ishp_input(layout):
                 "sources": [up_strips[1], low_strips[1]]}
 
     def well_pair(size, y, drain_offset):
-        # a P pair in a well of its own, with taps either side that carry the well and the sources
+        # a P pair in a well of its own, with taps either side on VDD
         pmos = pair("pmosHV", size, y, drain_offset)
         half = activ_width(size[1], size[2]) / 2 + GAP + activ_width(size[1], 1)
         top = pmos["upper"].active.top
@@ -219,11 +220,16 @@ def draw_ishp_input(layout):
             rect(cell, "Metal1", (min(tap.right, strip.left), lower.active.top,
                                   max(tap.left, strip.right), upper.active.bottom))
         xs = [centre_x(tap) for tap in taps]
+
+        # The source tracks pass over the taps without a via, out to the switches and columns beside
+        # the well.
         for y_source in pmos["source_y"]:
-            up(xs[0], y_source)
-            up(xs[1], y_source)
             metal2(y_source, xs[0], xs[1])
-        pmos["taps"] = taps
+        vdd_y = y + 0.65 * finger(size)
+        for x in xs:
+            up(x, vdd_y)
+        metal2(vdd_y, xs[0], xs[1])
+        pmos["taps"], pmos["vdd_y"] = taps, vdd_y
         return pmos
 
     # VSS RAIL
@@ -403,7 +409,7 @@ def draw_ishp_input(layout):
         to_metal1(upper.source[0], tap_high.bottom)
         to_metal1(upper.drain[0], tap_high.bottom)
 
-    # P PAIR AND XMSWP IN THEIR WELL ON SP
+    # P PAIR AND XMSWP IN THEIR WELL
     well_sp_bottom = tap_high.top + 0.8
     p_y = well_sp_bottom + 1.0
     ppair = well_pair(PAIR_P, p_y, BOTTOM_DRAIN)
@@ -417,7 +423,9 @@ def draw_ishp_input(layout):
     swp = place_mos(cell, "pmosHV", w, l, ng, sp_taps[1].right + 0.6, p_y)
     swp_pad = gate_strap(cell, swp, "top")
     sd_strap(cell, swp, "source", "bottom")
-    rect(cell, "Metal1", (sp_taps[1].right - 0.1, p_y + 1.0, swp.source[0].right, p_y + 1.3))
+    swp_source_y = ppair["source_y"][1]
+    up(centre_x(swp.source[0]), swp_source_y)
+    metal2(swp_source_y, sp_right, centre_x(swp.source[0]))
     swp_drain_y = p_y + finger(SWITCH_P) / 2
     for strip in swp.drain:
         up(centre_x(strip), swp_drain_y)
@@ -437,7 +445,7 @@ def draw_ishp_input(layout):
     up(centre_x(ndp.drain[0]), ndp_y)
     metal2(ndp_y, centre_x(ndp.drain[0]), sp_left)
 
-    # P BOOST PAIR IN ITS WELL ON SPB
+    # P BOOST PAIR IN ITS WELL
     well_spb_bottom = well_sp.top + 2.0
     q_y = well_spb_bottom + 1.0
     pboost = well_pair(BOOST_P, q_y, BOTTOM_DRAIN)
@@ -494,6 +502,13 @@ def draw_ishp_input(layout):
         metal2(y, centre_x(drains[0]), column)
         up2(column, y)
 
+    # QN power-down switch left of XMQN2, drain onto the gate strap of XMQN1
+    w, l, ng = SWITCH
+    ndq = place_mos(cell, "nmosHV", w, l, ng, mq_x, qn2_y + 1.0)
+    ndq_pad = gate_strap(cell, ndq, "bottom")
+    to_metal1(ndq.source[0], tap_q2.bottom)
+    to_metal1(ndq.drain[0], qn_pad1.bottom)
+
     # VDD WELL
     well_vdd_bottom = well_spb.top + 2.0
 
@@ -544,14 +559,14 @@ def draw_ishp_input(layout):
     metal2(rfp_y, VREFN_COLUMN, centre_x(rfp.drain[0]))
     up2(VREFN_COLUMN, rfp_y)
 
-    # power-down switches of SN SNB VREFP left of XMRFP, the last under its source strip
+    # power-down switches of SN SNB VREFP QP, the third under the source strip of XMRFP
     w, l, ng = SWITCH
     switch_pitch = activ_width(l, ng) + 0.6
     pdrf_x = rfp.source[0].right - activ_width(l, ng) + 0.07
     pdn_y = tail_p_y + 2.0
-    pdn, pdb, pdrf = [place_mos(cell, "pmosHV", w, l, ng, pdrf_x - k * switch_pitch, pdn_y - w / 2)
-                      for k in (2, 1, 0)]
-    ep_pads = [gate_strap(cell, d, "top") for d in (pdn, pdb, pdrf)]
+    pdn, pdb, pdrf, pdq = [place_mos(cell, "pmosHV", w, l, ng, pdrf_x - k * switch_pitch, pdn_y - w / 2)
+                           for k in (2, 1, 0, -1)]
+    ep_pads = [gate_strap(cell, d, "top") for d in (pdn, pdb, pdrf, pdq)]
     up(centre_x(pdn.source[0]), pdn_y)
     metal2(pdn_y, SN_COLUMN, centre_x(pdn.source[0]))
     up2(SN_COLUMN, pdn_y)
@@ -563,6 +578,12 @@ def draw_ishp_input(layout):
     for switch in (pdn, pdb):
         to_metal1(switch.drain[0], tail_vdd_y)
     rect(cell, "Metal1", (pdrf.drain[0].left, pdrf.drain[0].top, pdrf.drain[0].right, rfp.source[0].bottom))
+
+    # QP switch fed from the VDD strip of XMPDRF, drain down onto the gate strap of XMQP1
+    bridge_y = pdq.active.top + 1.2
+    to_metal1(pdq.source[0], bridge_y + 0.13)
+    rect(cell, "Metal1", (pdrf.drain[0].left, bridge_y - 0.13, pdq.source[0].right, bridge_y + 0.13))
+    to_metal1(pdq.drain[0], qp_pad.bottom)
 
     # bleed XMKP and diode XMDP right of XMPT
     w, l, ng = BLEED_P
@@ -685,12 +706,12 @@ def draw_ishp_input(layout):
     metal2(xt_switch_y, centre_x(pdx.drain[0]), xt_x - 0.4)   # long enough for the Metal2 area rule
     up2(xt_x, xt_switch_y)
 
-    # VDD columns from the P mirror, XMPT and row 2 up to the rail
+    # VDD columns from the pair wells, the P mirror, XMPT and row 2 up to the rail
     vdd_top = vdd_rail.center().y
     for x in vdd_x:
-        for y in (qp_vdd_y, tail_vdd_y, vdd2_y, vdd_top):
+        for y in (ppair["vdd_y"], pboost["vdd_y"], qp_vdd_y, tail_vdd_y, vdd2_y, vdd_top):
             up2(x, y)
-        metal3(x, qp_vdd_y, vdd_top)
+        metal3(x, ppair["vdd_y"], vdd_top)
 
     # COLUMNS OF THE PAIRS
     n_levels, p_levels = npair["y"], pboost["y"]
@@ -729,7 +750,7 @@ def draw_ishp_input(layout):
     metal2(vbnt_y, vbnt_x, centre_x(rfn_pad))
     for pad in tail_pads + [kn_pad, rfn_pad]:
         up(centre_x(pad), vbnt_y)
-    ebb_pads = [ndrf_pad, ndp_pad, ndb_pad]
+    ebb_pads = [ndrf_pad, ndp_pad, ndb_pad, ndq_pad]
     metal3(ebb_x, 0.0, centre_y(ndb_pad))
     up2(ebb_x, ebb_y)
     metal2(ebb_y, ebb_x, spine_x)
@@ -762,7 +783,7 @@ def draw_ishp_input(layout):
 
     # IMPLANTS AND RAIL VIAS
     groups = [[row1, row2, c1, c2] + [d for stack in mirror_dummies for d in stack] + p_switches,
-              [tail_p], [pdn, pdb, pdrf], [kp, dp]]
+              [tail_p], [pdn, pdb, pdrf, pdq], [kp, dp]]
     for group in groups:
         hull = pya.DBox()
         for mos in group:
