@@ -65,6 +65,15 @@ LABELS = {
     "powerdown_supply": ("Power-down current", "VDD, VDDO and VDDD, EN low, reference connected"),
     "iq_mismatch": ("Output-stage quiescent current, mismatch", "unloaded, OUT at VDD/2"),
     "shortcircuit_current": ("Short-circuit current", "OUT to VSS or VDD, IN at the other end of its range"),
+    "gbw_spread": ("Unity-gain frequency spread", "highest over lowest, IN 0.2 V to VDD-0.2 V, 10 kOhm || 30 pF"),
+    "settle_full_rise": ("Settling time to 1 mV, rising", "0.2 V to VDD-0.2 V, 10 kOhm || 30 pF"),
+    "settle_full_fall": ("Settling time to 1 mV, falling", "VDD-0.2 V to 0.2 V, 10 kOhm || 30 pF"),
+    "vdd_trip_rise": ("VDD-good trip, rising", "EN_BIAS high, reference connected"),
+    "vdd_trip_fall": ("VDD-good trip, falling", "EN_BIAS high, reference connected"),
+    "wake_disabled_excursion_alone": ("OUT excursion before release", "30 pF alone, OUT held near either rail"),
+    "wake_disabled_supply_alone": ("VDDO current before release", "30 pF alone, OUT held near either rail"),
+    "wake_disable_excursion": ("OUT excursion after disable", "30 pF alone, EN falling"),
+    "wake_disable_supply": ("VDDO current after disable", "30 pF alone, EN falling"),
 }
 
 

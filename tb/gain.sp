@@ -18,10 +18,17 @@ rdc OUT FB 1g
 cac FB 0 1
 
 .control
+* ngspice's transient fallback can end in an operating point that does not follow IN; such a run writes
+* no data, so that the measurement fails.
 save v(in) v(fb) v(out)
-ac dec 5 1m 1
 set wr_singlescale
 set wr_vecnames
-wrdata gain.txt v(in) v(fb) v(out)
+op
+if abs(v(out) - v(in)) < 10m
+  ac dec 5 1m 1
+  wrdata gain.txt v(in) v(fb) v(out)
+else
+  echo "Error: the operating point has OUT at $&v(out) V, IN at $&v(in) V"
+end
 .endc
 .end

@@ -23,14 +23,21 @@ vprobe OUT FB dc 0 ac 1
 iprobe 0 FB dc 0 ac 0
 
 .control
-save v(fb) i(vprobe)
+* ngspice's transient fallback can end in an operating point that does not follow IN; such a run writes
+* no data, so that the measurement fails.
+save v(fb) v(in) i(vprobe)
 set wr_singlescale
 set wr_vecnames
-ac dec 20 10 100meg
-wrdata loop_v.txt v(fb) i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 10 100meg
-wrdata loop_i.txt v(fb) i(vprobe)
+op
+if abs(v(fb) - v(in)) < 10m
+  ac dec 20 10 100meg
+  wrdata loop_v.txt v(fb) i(vprobe)
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 20 10 100meg
+  wrdata loop_i.txt v(fb) i(vprobe)
+else
+  echo "Error: the operating point has FB at $&v(fb) V, IN at $&v(in) V"
+end
 .endc
 .end
