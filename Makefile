@@ -15,7 +15,7 @@ KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_R
            KLAYOUT_PYTHONPATH=$(abspath layout) klayout -zz
 LAYOUT_SCRIPTS := $(filter-out layout/render.py,$(wildcard layout/*.py))
 BENCHES := function iq step loop gbw gain linearity offset supply wake psrr sequence lvlshift powerdown shortcircuit \
-           vddtrip model logic flow
+           model logic flow
 
 .PHONY: all setup netlists layout picture schematics plots datasheet sheet lvs ctrl stdcell test unit signoff pending crossings clean $(BENCHES)
 

@@ -189,3 +189,100 @@ schematic, and the before and after figures of R14 from `signoff sim ... iq --co
        VDDO sources of XMP, the VSS ends of the mirror rows). LVS drops such shorted devices, so the
        schematics carry no dummies.
      - LVS of the drawn core
+
+Review of the drawn core
+------------------------
+
+One reviewer read the leaf schematics, the top, the sequencer, every deck, the measurement code and the
+layout script of the drawn core, and its cases were checked on the extracted core where a bench could show
+them. Figures come from `signoff run signoff/ishpinbuffer.toml` on the extracted core unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - BIAS_OK needs only the reference, so it rises at VDD = 1.15 to 1.36 V. A slow VDD ramp or a
+       brown-out with EN high raises READY where OUT cannot follow IN, and no unpowered interval of the
+       sequence bench outlasted the 500-cycle count, so sequence_ready could not fail.
+     - a check that cannot fail, READY wrong in use
+     - Sequence cases now run at 50 MHz and each unpowered interval outlasts the count. The VDD-good
+       detector (trip 2.0 to 2.6 V with hysteresis, ANDed into BG) was designed and drawn, but it is not
+       built yet: it stays out with the constant-gm stage it was drawn with.
+     - sequence_ready at 50 MHz; the detector's trip rows and the slow-ramp and brown-out cases are not
+       built yet (signoff/pending)
+   * - R20
+     - The disabled-excursion rows ran only wcase 0, whose 10 kOhm load bleeds the kick of the P pair's
+       well away. Into 30 pF alone with OUT held at a rail the kick is about 20 mV extracted, and the
+       schematic showed 43 mV at ff_cold.
+     - costs margin, row too narrow
+     - The wake bench gains 30 pF cases with OUT held 0.1 V from each rail, at enable and at disable. The
+       well swing is unchanged in this release (see the note on the kick at disable).
+     - rows wake_disabled_excursion_alone, wake_disabled_supply_alone, wake_disable_excursion and
+       wake_disable_supply at wcase 1 to 4, every corner
+   * - R21
+     - A runt low pulse on en, or a partial clear, can clear en_drive while the count stays past 100, and
+       en_drive was set only at count == 99. With the clock stopped, a lost reference drops DRV but
+       leaves READY high.
+     - READY wrong in use
+     - en_drive and ready are decoded from the count on every cycle (count >= 99, count >= 499). Raw
+       BIAS_OK joins EN and reset in the asynchronous clear of the count and outputs, so ready falls at
+       once and only rises after a full count once the reference is back.
+     - logic bench cases of a forced partial clear and of BIAS_OK falling with the clock stopped, at 20
+       and 50 MHz (both fail on the old RTL); flow rerun
+   * - R22
+     - XMRP is drawn alone in the VDD well and XMRN as an island between the halves of XMN, so the
+       replicas see other diffusion lengths than their output devices.
+     - matching undermined, unseen
+     - Not built yet. The replicas were drawn as end fingers of the output rows, with XMRP moved to
+       VDDO, and LVS matched. Iq then read 4.8 uA higher, because the VFP stack is fed from VDDO, and the
+       fast power-down edge of PS in the VDDO well drew a 76 uA spike at ff_cold (sequence case 3). A
+       weak XMPDS was drawn as the cure but has not been run through the sequence bench.
+     - not built yet (signoff/pending)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Trims taken from a fixed tail inject the same current at VDD/2 and correct the summing stage twice.
+     - trim useless at mid-supply
+     - Each trim is a small copy of its pair that follows the pair's current, with a gate offset from an
+       rppd ladder.
+     - not built yet: trimmed offset rows over 40 samples
+   * - B2
+     - A correction of I_trim/gm from the flat reference drifts by 1 mV over temperature above 3.5 mV.
+     - drift row fails
+     - The gm-tracking trim makes the correction a ladder voltage.
+     - not built yet: drift row
+   * - B3
+     - Scaling every bias current by four at the IBIAS diode also scales the bias-good detector, so BG
+       falls in low-power mode.
+     - LP mode cannot work
+     - The detector's mirror is scaled with LP, so its threshold holds against the reference.
+     - not built yet: LP rows and an LP toggle case in sequence and function
+   * - B4
+     - In LP the falling slew is about 0.38 V/us, so READY rises before OUT settles at ss_hot and 50 MHz.
+     - READY before settling
+     - ishp_ctrl counts four times longer before ready in LP.
+     - not built yet: wake_ready rows in LP
+   * - B5
+     - The trim search needs about 920 enabled solutions for 40 samples, 6 to 38 minutes on 8 cores.
+     - CI time
+     - Each search step is a DC operating point with its convergence checked; fewer samples in CI if
+       needed, and the 40-sample record as a make target.
+     - not built yet: CI time in the README

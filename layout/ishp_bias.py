@@ -8,10 +8,8 @@ from draw import (GRID, centre, gate_strap, ntap, pcell_boxes, place_mos, port, 
 #
 # Rows from the bottom: VSS rail, NMOS mirror, channel T1, NMOS cascodes and small NMOS, inner VSS rail,
 # channel T2, PMOS cascodes beside the two rppd and XMOKD, channel T3, PMOS mirror and small PMOS, VDD
-# rail. The VDD-good detector fills the right end: XMVK and XMVK2 in the cascode row over the mirror,
-# XMVS over XMCN as its cascode, and XMVP with its power-down switch XMPDVA above XMCP. Gates and
-# drains drop to the channel below their row. Metal2 runs horizontal in the channels, Metal3 vertical
-# between them and out to the pins.
+# rail. Gates and drains drop to the channel below their row. Metal2 runs horizontal in the channels,
+# Metal3 vertical between them and out to the pins.
 
 def draw_ishp_bias(layout):
     cell = layout.create_cell("ishp_bias")
@@ -29,11 +27,6 @@ def draw_ishp_bias(layout):
     XMP2 = (3.0, 4.0)
     XMP3 = (20.0, 4.0)                       # two fingers
     XMCP = (0.5, 40.0)
-    XMVP = (0.5, 6.5)
-    XMPDVA = (0.5, 2.0)
-    XMVK = (2.0, 8.0)
-    XMVK2 = (0.5, 8.0)
-    XMVS = (2.0, 2.0)
     SWITCH = (1.0, 0.5)                      # XMSW, XMND1..7, XMPD1..6, XMGN, XMGP, XMOK
     RPPD_W, RPPD_L = 0.5, 38.0
     DUMMY_L = 2.0                            # row-end dummies, unit finger wide
@@ -140,15 +133,8 @@ def draw_ishp_bias(layout):
     xmn7 = place_mos(cell, "nmosHV", *XMN7, 1, after(xmnd6), n2_y)
     xmgn = place_mos(cell, "nmosHV", *SWITCH, 1, after(cascodes_n[4]), n2_y)
     xmok = place_mos(cell, "nmosHV", *SWITCH, 1, after(xmgn), n2_y)
-
-    # VDD-good detector beside the mirror, with XMVS stacked on XMCN like the bias cascodes
-    xmvk2 = place_mos(cell, "nmosHV", *XMVK2, 1, after(xmok), n2_y)
-    xmvk = place_mos(cell, "nmosHV", *XMVK, 1, after(cascodes_n[5]), n2_y)
-    x_cmn = n_drain[-1]
-    xmvs = place_mos(cell, "nmosHV", *XMVS, 1, x_cmn - 0.15, n2_y)
-    wire(cell, "Metal1", [(x_cmn, mirror_n.active.top), (x_cmn, n2_y)])
     row_n2 = cascodes_n + [xmn7, xmn4, xmn6, xmn5, xmnd3, xmnd1, xmnd2, xmnd7, xmsw, xmnd4, xmnd5, xmnd6,
-                           xmgn, xmok, xmvk2, xmvk, xmvs]
+                           xmgn, xmok]
     for mos in row_n2:
         gate_strap(cell, mos, "bottom")
 
@@ -167,13 +153,8 @@ def draw_ishp_bias(layout):
     xmp2 = place_mos(cell, "pmosHV", *XMP2, 1, after(xmgp), p1_y)
     xmp3 = place_mos(cell, "pmosHV", *XMP3, 2, after(xmp2), p1_y)
     xmcp = place_mos(cell, "pmosHV", *XMCP, 1, after(xmp3), p1_y)
-    # XMVP hangs from the VDD rail over XMCP, its drain on the VA column
-    x_va = xmvk2.active.right + 2.5
-    xmvp = place_mos(cell, "pmosHV", *XMVP, 1, x_va + 0.15 - (XMVP[1] + 0.68), p1_y + P_UNIT - XMVP[0])
-    xmpdva = place_mos(cell, "pmosHV", *XMPDVA, 1, xmvp.active.right - 0.3, xmvp.active.bottom, mirror=True)
-    row_p1 = [dummy_pl, mirror_p, dummy_pr, xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3, xmcp,
-              xmvp, xmpdva]
-    for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3, xmvp, xmpdva):
+    row_p1 = [dummy_pl, mirror_p, dummy_pr, xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3, xmcp]
+    for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6, xmgp, xmp2, xmp3):
         gate_strap(cell, mos, "bottom")
     width = max(dummy_nr.active.right, xmcp.active.right) + edge
 
@@ -233,10 +214,9 @@ def draw_ishp_bias(layout):
         gate_strap(cell, dummy, "top")
         for strip in dummy.source + dummy.drain:
             to_rail(strip, vdd_rail)
-    for mos in (mirror_p, xmpd1, xmpd3, xmpd5, xmgp, xmp2, xmp3, xmcp, xmvp, xmpdva):
+    for mos in (mirror_p, xmpd1, xmpd3, xmpd5, xmgp, xmp2, xmp3, xmcp):
         for strip in mos.source:
             to_rail(strip, vdd_rail)
-    to_rail(xmvk.source[0], inner_rail)
 
     # WELLS, IMPLANTS AND THICK OXIDE
     rect(cell, "NWell", (0.3, p1_y - 0.62, width - 0.3, height))
@@ -256,7 +236,6 @@ def draw_ishp_bias(layout):
     x_vbp = cascodes_n[3].drain[0].center().x
     x_ebb = cascodes_n[2].active.left - 4.0
     x_eb = xmpd5.active.left - 0.3
-    x_pdva = xmpdva.gate.center().x
     x_cmp = cascodes_n[5].active.right + 2.0
     x_bg = xmok.active.left - 0.05
     x_bias_ok = xmokd.drain[0].center().x
@@ -267,11 +246,10 @@ def draw_ishp_bias(layout):
     # One row a net; nets that lie side by side share a row
     row = dict(zip(["NMIR", "NC0", "IBIAS", "NC1", "PCAS", "VBNT", "VCN", "VBN", "NBN", "EBB"], t1))
     row.update(CMP=row["NC0"], NC2=row["VBNT"], NC3=row["VBNT"], BG=row["VBNT"], VDDD=row["VCN"],
-               BIAS_OK=row["VBN"], VA=row["NBN"])
+               BIAS_OK=row["VBN"])
     b0 = [k for k, name in enumerate(N_PAIRS) if name == "XMB0"]
     b1 = [k for k, name in enumerate(N_PAIRS) if name == "XMB1"]
-    run(row["NMIR"], [gate(mirror_n)] + [down(cascodes_n[k].drain[0]) for k in b0] + [gate(xmvk2), gate(xmvk)],
-        [x_nmir])
+    run(row["NMIR"], [gate(mirror_n)] + [down(cascodes_n[k].drain[0]) for k in b0], [x_nmir])
     run(row["NC0"], [on(n_drain[k], row["NC0"]) for k in b0])
     run(row["NC1"], [on(n_drain[k], row["NC1"]) for k in b1] + [down(xmnd4.drain[0])])
     run(row["NC2"], [on(n_drain[2], row["NC2"]), down(xmnd5.drain[0])])
@@ -283,9 +261,8 @@ def draw_ishp_bias(layout):
     run(row["VBN"], [gate(xmn6), down(xmn5.drain[0]), down(xmnd1.drain[0])], [x_vbn])
     run(row["NBN"], [down(xmn6.drain[0]), down(xmnd7.drain[0])])
     run(row["EBB"], [gate(mos) for mos in (xmnd3, xmnd1, xmnd2, xmnd7, xmsw, xmnd4, xmnd5, xmnd6)], [x_ebb])
-    run(row["CMP"], [down(xmvs.drain[0]), gate(xmgn)], [x_cmp])
-    run(row["BG"], [down(xmgn.drain[0]), gate(xmok), down(xmvk2.source[0])], [x_bg])
-    run(row["VA"], [gate(xmvs), down(xmvk.drain[0]), down(xmvk2.drain[0])], [x_va])
+    run(row["CMP"], [(n_drain[-1], mirror_n.active.top), gate(xmgn)], [x_cmp])
+    run(row["BG"], [down(xmgn.drain[0]), gate(xmok)], [x_bg])
     run(row["VDDD"], [down(xmok.drain[0])], [x_vddd])
     run(row["BIAS_OK"], [down(xmok.source[0])], [x_bias_ok])
 
@@ -311,7 +288,7 @@ def draw_ishp_bias(layout):
     run(row3["VBP"], [down(xmpd3.drain[0]), down(xmp3.drain[0]), gate(xmp3)], [x_vbp, pins["VBP"]])
     run(row3["BG"], [down(xmgp.drain[0])], [x_bg, pins["BG"]])
     run(row3["CMP"], [gate(xmgp), down(xmcp.drain[0])], [x_cmp])
-    run(row3["EB"], [gate(mos) for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6)], [x_eb, x_pdva])
+    run(row3["EB"], [gate(mos) for mos in (xmpd1, xmpd2, xmpd3, xmpd4, xmpd5, xmpd6)], [x_eb])
 
     # Channel to channel and up to the pins
     column(pins["VBPT"], row2["VBPT"], height - 0.1)
@@ -330,17 +307,6 @@ def draw_ishp_bias(layout):
     column(x_ibias, 0.1, rbn[1].center().y)
     column(x_pcas, row["PCAS"], rbp[0].center().y)
     run(rbp[1].center().y, [on(*centre(rbp[1]))], [pins["VBPT"]])
-
-    # XMVP diode down to VA
-    pad, strip = xmvp.gate, xmvp.drain[0]
-    rect(cell, "Metal1", (strip.left, pad.bottom, strip.right, strip.bottom))
-    rect(cell, "Metal1", (pad.left, pad.bottom, strip.right, pad.bottom + 0.26))
-    via(cell, x_va, pad.bottom + 0.145, "Metal1", "Metal3")
-    column(x_va, row["VA"], pad.bottom + 0.145)
-
-    # XMPDVA shares the VA strip of XMVP, its gate up from the EB track
-    via(cell, *gate(xmpdva), "Metal1", "Metal3")
-    column(x_pdva, row3["EB"], xmpdva.gate.center().y)
 
     # XMCP gate to the inner rail
     via(cell, vss_x, xmcp.gate.center().y, "Metal1", "Metal3")

@@ -61,8 +61,7 @@ def draw_ishp_core(layout):
     first, first_box = place(shifter, margin, bias_box.top + stack_gap)       # EN_BIAS
     second, second_box = place(shifter, margin, first_box.top + stack_gap)    # EN_DRIVE
 
-    ceiling = max(input_box.top, driver_box.top)
-    high_y = {net: ceiling + 1.0 + pitch * k for k, net in enumerate(high_nets)}
+    high_y = {net: driver_box.top + 1.0 + pitch * k for k, net in enumerate(high_nets)}
     height = high_y[high_nets[-1]] + 3.0
     right = driver_box.right + 0.6
     low_x = {net: [] for net in low_nets}

@@ -1,7 +1,7 @@
 import pya
 
-from draw import (GRID, cmim, cover, gate_strap, ntap, place_mos, port, ptap, rect, rppd, sd_strap, via, via_field,
-                  wire, write)
+from draw import (GRID, WIDTH, cmim, cover, gate_strap, ntap, place_mos, port, ptap, rect, rppd, sd_strap, via,
+                  via_field, wire, write)
 
 
 # DRAW ISHP_DRIVER
@@ -16,17 +16,14 @@ def draw_ishp_driver(layout):
 
     # Device sizes, (w, l) or (w, l, ng) as drawn
     P_OUT = (120.0, 1.0, 12)       # XMP
-    N_OUT = (30.0, 1.0, 12)        # XMN
+    N_OUT = (30.0, 1.0, 12)        # XMN, drawn as two halves around XMRN
     P_REPLICA = (10.0, 1.0)        # XMRP, one XMP finger
     N_REPLICA = (2.5, 1.0)         # XMRN, one XMN finger
-    P_FLOAT = (3.3, 1.0)           # fingers of XMFP (4), XMAP (4)
-    P_STACK = (3.0, 1.0)           # fingers of XMRAP (2)
-    N_FLOAT = (1.1, 1.0)           # fingers of XMFN (4), XMAN (4)
-    N_STACK = (1.0, 1.0)           # fingers of XMRAN (2)
+    P_UNIT = (3.0, 1.0)            # fingers of XMRAP (2), XMFP (3), XMAP (3)
+    N_UNIT = (1.0, 1.0)            # fingers of XMRAN (2), XMFN (3), XMAN (3)
     P_SOURCE = (19.0, 4.0, 2)      # XMSP
     N_SOURCE = (9.5, 8.0, 1)       # XMSN
     SWITCH = (1.0, 0.5)
-    WEAK = (0.5, 2.0)              # XMPDS
     WIDE = (2.0, 0.5)              # XMCP, XMR1, XMR2, XMIP
     RZ = (1.0, 13.0)               # XRZP, XRZN
     CC = (57.7, 57.7)              # XCCP, XCCN
@@ -36,9 +33,7 @@ def draw_ishp_driver(layout):
     rail, rail_gap = 2.0, 0.4
     pitch = 0.45                   # Metal2 tracks
     gap = 0.6                      # between device islands
-    loop_gap, p_gap = 0.44, 0.43   # loop rows and PMOS switch row, inside the VDD well
     left = 14.02                   # first Activ of every row
-    well_edge = 39.72              # right side of the VDD well, ahead of the output rows
     middle = height / 2
     mim_gap = 4.0                  # between the two MIMs, room for the plate exits
     exits = (16.0, 20.0)           # x of the XCCP and XCCN plate exits, apart by TopMetal1 spacing
@@ -82,15 +77,15 @@ def draw_ishp_driver(layout):
         xs = [s.left for s in strips] + [s.right for s in strips] + [pad.left, pad.right]
         rect(cell, "Metal1", (min(xs), low, max(xs), high))
 
-    def device(kind, size, x, y, hanging, gate_side, mirror=False):  # hanging: y is the top of the Activ
+    def device(kind, size, x, y, hanging, gate_side):  # hanging: y is the top of the Activ
         w, l = size[0], size[1]
         ng = size[2] if len(size) > 2 else 1
-        mos = place_mos(cell, kind, w, l, ng, x, y - w / ng if hanging else y, mirror)
+        mos = place_mos(cell, kind, w, l, ng, x, y - w / ng if hanging else y)
         gate_strap(cell, mos, gate_side)
         return mos
 
 
-    def small_row(kind, devices, y, hanging, gate_side, rail, tracks, end, spacing=gap):  # rail: (net, tap y)
+    def small_row(kind, devices, y, hanging, gate_side, rail, tracks, end):  # rail: (net, tap y)
         x, placed = left, []
         for name, size, source, gate, drain in devices:
             mos = device(kind, size, x, y, hanging, gate_side)
@@ -103,9 +98,8 @@ def draw_ishp_driver(layout):
                 link(drain, tracks[drain], *end(strip))
             link(gate, tracks[gate], *gate_end(mos))
             placed.append(mos)
-            x = mos.active.right + spacing
+            x = mos.active.right + gap
         return placed
-
     def dummy(mos):  # gate, source and drain joined, so LVS drops it
         join_gate(mos, [mos.source[0], mos.drain[0]])
         return mos
@@ -119,21 +113,21 @@ def draw_ishp_driver(layout):
         rect(cell, "Metal2", box)
     ptap(cell, 0.3, 0.3, width - 0.6, rail - 0.6)
 
-    # PMOS LOOP ROW
-    # Loop fingers interleaved (A = XMAP, F = XMFP, R = XMRAP) between dummies, in the VDD well. The
-    # pattern reads the same from either end, which puts the centroid of every device in the middle.
+    # PMOS ROW
+    # Loop fingers interleaved (A = XMAP, F = XMFP, R = XMRAP) between dummies, then XMRP with a
+    # dummy of its own height. XMP, its abutted dummies and the clamp XMCP are in the VDDO well.
     above = {"VDD": p_top + 1.8, "PS": p_top + 1.35, "XT": p_top + 0.9, "GP": p_top + 0.45}
-    below = {"VFP": p_top - P_FLOAT[0] - 1.3, "XB": p_top - P_FLOAT[0] - 1.75,
-             "GN": p_top - P_FLOAT[0] - 2.2, "FPG": p_top - P_FLOAT[0] - 2.65}
+    below = {"VFP": p_top - P_UNIT[0] - 1.3, "XB": p_top - P_UNIT[0] - 1.75,
+             "GN": p_top - P_UNIT[0] - 2.2, "FPG": p_top - P_UNIT[0] - 2.65}
     loop = {"A": ("GP", "FPG", "GN"), "F": ("XT", "VFP", "XB"), "R": ("PS", "VFP", "VFP")}
-    pattern = "AFRAFFARFA"
+    pattern = "AFRAFRFA"
 
-    vdd_dummies = [dummy(device("pmosHV", P_FLOAT, left, p_top, True, "bottom"))]
-    x = vdd_dummies[0].active.right + loop_gap
+    vdd_dummies = [dummy(device("pmosHV", P_UNIT, left, p_top, True, "bottom"))]
+    x = vdd_dummies[0].active.right + gap
     p_loop = []
     for name in pattern:
         source, gate, drain = loop[name]
-        mos = device("pmosHV", P_STACK if name == "R" else P_FLOAT, x, p_top, True, "bottom")
+        mos = device("pmosHV", P_UNIT, x, p_top, True, "bottom")
         link(source, above[source], *top_end(mos.source[0]))
         if gate == drain:
             join_gate(mos, [mos.drain[0]])
@@ -141,46 +135,30 @@ def draw_ishp_driver(layout):
             link(gate, below[gate], *gate_end(mos))
         link(drain, below[drain], *bottom_end(mos.drain[0]))
         p_loop.append(mos)
-        x = mos.active.right + loop_gap
-    vdd_dummies.append(dummy(device("pmosHV", P_FLOAT, x, p_top, True, "bottom")))
+        x = mos.active.right + gap
+    vdd_dummies.append(dummy(device("pmosHV", P_UNIT, x, p_top, True, "bottom")))
+    xmrp = device("pmosHV", P_REPLICA, vdd_dummies[-1].active.right + gap, p_top, True, "bottom")
+    join_gate(xmrp, [xmrp.drain[0]])
+    link("VDD", above["VDD"], *top_end(xmrp.source[0]))
+    link("PS", above["PS"], *top_end(xmrp.drain[0]))
+    vdd_dummies.append(dummy(device("pmosHV", P_REPLICA, xmrp.active.right + gap, p_top, True, "bottom")))
     for mos in vdd_dummies:
         link("VDD", above["VDD"], *top_end(mos.source[0]))
     loop_right = vdd_dummies[-1].active.right
 
-    # PMOS BIAS, SWITCHES AND LOGIC
-    # Sources rise to their own tap, and gates and drains drop to the tracks below XMSP.
-    p_row = [("XMSP", P_SOURCE, "VDD", "VBP", "VFN"), ("XMPDS", WEAK, "VDD", "EB", "PS"),
-             ("XMPDF", SWITCH, "VDD", "EB", "VFP"), ("XMOFP", SWITCH, "VDD", "DRV", "FPG"),
-             ("XMTPP", SWITCH, "FPG", "DRVB", "VFP"), ("XMTNP", SWITCH, "FNG", "DRVB", "VFN"),
-             ("XMGP", SWITCH, "VDD", "BG", "BGB"), ("XMR1", WIDE, "VDD", "EDB", "NR"),
-             ("XMR2", WIDE, "NR", "BGB", "DRV"), ("XMIP", WIDE, "VDD", "DRV", "DRVB")]
-    p_nets = ["VFN", "VBP", "VFP", "PS", "EB", "FPG", "DRVB", "FNG", "DRV", "BGB", "BG", "NR", "EDB"]
-    p_tap_y = p2_top + 1.0
-    p_low = p2_top - P_SOURCE[0] / P_SOURCE[2] - 1.1
-    p_tracks = {net: p_low - k * pitch for k, net in enumerate(p_nets)}
-    p_small = small_row("pmosHV", p_row, p2_top, True, "bottom", ("VDD", p_tap_y), p_tracks, bottom_end, p_gap)
-    if max(loop_right, p_small[-1].active.right) + 0.62 > well_edge + GRID:
-        raise ValueError("loop or switch row runs past the VDD well")
-    vdd_well = [left - 1.0, p2_top - P_SOURCE[0] / P_SOURCE[2] - 0.62, well_edge, height - 0.03]
-
-    # OUTPUT PMOS ROW
-    # One diffusion row in the VDDO well: a dummy on PS, XMRP, XMP and a dummy on VDDO, abutted so that
-    # XMRP is one more finger of XMP with the same neighbours. The clamp XMCP follows.
+    vdd_well = [left - 1.0, p2_top - P_SOURCE[0] / P_SOURCE[2] - 0.62, loop_right + 0.62, height - 0.03]
     finger = P_OUT[0] / P_OUT[2]
     column = span(P_OUT[1]) - 0.3
-    x = vdd_well[2] + 1.8 + 0.62
-    ps_dummy = dummy(device("pmosHV", (finger, P_OUT[1]), x, p_top, True, "bottom"))
-    xmrp = device("pmosHV", P_REPLICA, x + column, p_top, True, "bottom", mirror=True)
-    xmp = device("pmosHV", P_OUT, x + 2 * column, p_top, True, "bottom")
-    vddo_dummy = dummy(device("pmosHV", (finger, P_OUT[1]), xmp.active.right - 0.3, p_top, True, "bottom"))
-    xmcp = device("pmosHV", WIDE, vddo_dummy.active.right + gap, p_top, True, "bottom")
-    join_gate(xmrp, [xmrp.drain[0]])
-    link("PS", above["PS"], *top_end(xmrp.drain[0]))
+    xmp = device("pmosHV", P_OUT, vdd_well[2] + 1.8 + 0.62 + column, p_top, True, "bottom")
+    vddo_dummies = [dummy(device("pmosHV", (finger, P_OUT[1]), xmp.active.left - column, p_top, True, "bottom")),
+                    dummy(device("pmosHV", (finger, P_OUT[1]), xmp.active.right - 0.3, p_top, True, "bottom"))]
+    xmcp = device("pmosHV", WIDE, vddo_dummies[1].active.right + gap, p_top, True, "bottom")
 
-    # XMP and XMRP sources, the dummy and the clamp into the VDDO rail
-    for strip in xmp.source + [vddo_dummy.drain[0], xmcp.source[0]]:
+    # XMP sources, their dummies and the clamp into the VDDO rail
+    for strip in xmp.source + [vddo_dummies[0].source[0], vddo_dummies[1].drain[0], xmcp.source[0]]:
         extend(strip, vddo_rail.bottom)
-    vddo_bar = rect(cell, "Metal1", (xmp.source[0].left, p_top + 0.18, xmcp.source[0].right, vddo_rail.bottom))
+    vddo_bar = rect(cell, "Metal1", (vddo_dummies[0].source[0].left, p_top + 0.18, xmcp.source[0].right,
+                                     vddo_rail.bottom))
 
     # XMP drains on Metal1 and Metal2, gate and clamp on GP
     out_high = sd_strap(cell, xmp, "drain", "bottom", 2.0)
@@ -190,56 +168,73 @@ def draw_ishp_driver(layout):
     link("GP", gp_y, *bottom_end(xmcp.drain[0]))
     link("DRV", out_high.bottom - 0.56, *gate_end(xmcp))
 
-    # NMOS LOOP ROW
-    # Loop fingers interleaved (A = XMAN, F = XMFN, R = XMRAN) between dummies
+    # PMOS BIAS, SWITCHES AND LOGIC
+    # Sources rise to their own tap, and gates and drains drop to the tracks below XMSP.
+    p_row = [("XMSP", P_SOURCE, "VDD", "VBP", "VFN"), ("XMPDS", SWITCH, "VDD", "EB", "PS"),
+             ("XMPDF", SWITCH, "VDD", "EB", "VFP"), ("XMOFP", SWITCH, "VDD", "DRV", "FPG"),
+             ("XMTPP", SWITCH, "FPG", "DRVB", "VFP"), ("XMTNP", SWITCH, "FNG", "DRVB", "VFN"),
+             ("XMGP", SWITCH, "VDD", "BG", "BGB"), ("XMR1", WIDE, "VDD", "EDB", "NR"),
+             ("XMR2", WIDE, "NR", "BGB", "DRV"), ("XMIP", WIDE, "VDD", "DRV", "DRVB")]
+    p_nets = ["VFN", "VBP", "VFP", "PS", "EB", "FPG", "DRVB", "FNG", "DRV", "BGB", "BG", "NR", "EDB"]
+    p_tap_y = p2_top + 1.0
+    p_low = p2_top - P_SOURCE[0] / P_SOURCE[2] - 1.1
+    p_tracks = {net: p_low - k * pitch for k, net in enumerate(p_nets)}
+    p_small = small_row("pmosHV", p_row, p2_top, True, "bottom", ("VDD", p_tap_y), p_tracks, bottom_end)
+
+    # NMOS ROW
+    # XMRN sits between the two halves of XMN, both with dummies at the ends, and the clamp XMCN
+    # follows. The loop fingers (A = XMAN, F = XMFN, R = XMRAN) are interleaved to the left.
     under = {"VSS": n_top - 4.5, "NS": n_top - 4.05, "XB": n_top - 3.6, "GN": n_top - 3.15}
     over = {"VFN": n_top + 1.4, "XT": n_top + 1.85, "GP": n_top + 2.3, "FNG": n_top + 2.75,
             "NS": n_top + 4.2, "DRVB": n_top + 4.65}
     loop = {"A": ("GN", "FNG", "GP"), "F": ("XB", "VFN", "XT"), "R": ("NS", "VFN", "VFN")}
 
-    vss_dummies = [dummy(device("nmosHV", N_FLOAT, left, n_top, True, "top"))]
-    x = vss_dummies[0].active.right + loop_gap
+    vss_dummies = [dummy(device("nmosHV", N_UNIT, left, n_top, True, "top"))]
+    x = vss_dummies[0].active.right + gap
     for name in pattern:
         source, gate, drain = loop[name]
-        mos = device("nmosHV", N_STACK if name == "R" else N_FLOAT, x, n_top, True, "top")
+        mos = device("nmosHV", N_UNIT, x, n_top, True, "top")
         link(source, under[source], *bottom_end(mos.source[0]))
         if gate == drain:
             join_gate(mos, [mos.drain[0]])
         else:
             link(gate, over[gate], *gate_end(mos))
         link(drain, over[drain], *top_end(mos.drain[0]))
-        x = mos.active.right + loop_gap
-    vss_dummies.append(dummy(device("nmosHV", N_FLOAT, x, n_top, True, "top")))
+        x = mos.active.right + gap
+    vss_dummies.append(dummy(device("nmosHV", N_UNIT, x, n_top, True, "top")))
     vss_strap = vss_dummies[-1].drain[0].center().x
 
-    for mos in vss_dummies:
-        link("VSS", under["VSS"], *bottom_end(mos.source[0]))
-
-    # OUTPUT NMOS ROW
-    # The same order under the PMOS row: a dummy on NS, XMRN, XMN and a dummy on VSSO, then the clamp
-    # XMCN.
+    half = (N_OUT[0] / 2, N_OUT[1], N_OUT[2] // 2)
     n_finger = N_OUT[0] / N_OUT[2]
-    x = xmcp.active.right - (3 * column + span(N_OUT[1], N_OUT[2]) + gap + span(SWITCH[1]))
-    ns_dummy = dummy(device("nmosHV", (n_finger, N_OUT[1]), x, n_top, True, "top"))
-    xmrn = device("nmosHV", N_REPLICA, x + column, n_top, True, "top", mirror=True)
-    xmn = device("nmosHV", N_OUT, x + 2 * column, n_top, True, "top")
-    vsso_dummy = dummy(device("nmosHV", (n_finger, N_OUT[1]), xmn.active.right - 0.3, n_top, True, "top"))
-    xmcn = device("nmosHV", SWITCH, vsso_dummy.active.right + gap, n_top, True, "top")
+    x = xmcp.active.right - (3 * span(N_OUT[1]) + 2 * span(N_OUT[1], half[2]) + span(SWITCH[1]) + 5 * gap)
+    xmn_dummies = [dummy(device("nmosHV", (n_finger, N_OUT[1]), x, n_top, True, "top"))]
+    xmn = [device("nmosHV", half, xmn_dummies[0].active.right + gap, n_top, True, "top")]
+    xmrn = device("nmosHV", N_REPLICA, xmn[0].active.right + gap, n_top, True, "top")
+    xmn.append(device("nmosHV", half, xmrn.active.right + gap, n_top, True, "top"))
+    xmn_dummies.append(dummy(device("nmosHV", (n_finger, N_OUT[1]), xmn[1].active.right + gap, n_top, True,
+                                    "top")))
+    xmcn = device("nmosHV", SWITCH, xmn_dummies[1].active.right + gap, n_top, True, "top")
+    for mos in vss_dummies + xmn_dummies:
+        link("VSS", under["VSS"], *bottom_end(mos.source[0]))
+    link("VSS", under["VSS"], *bottom_end(xmrn.source[0]))
     join_gate(xmrn, [xmrn.drain[0]])
     link("NS", over["NS"], *top_end(xmrn.drain[0]))
 
-    # XMN and XMRN sources and the clamp into the VSSO rail
-    for strip in xmn.source:
-        extend(strip, vsso_rail.top)
-    vsso_bar = rect(cell, "Metal1", (xmn.source[0].left, vsso_rail.top, xmn.source[-1].right,
-                                     xmn.active.bottom - 0.18))
+    # XMN sources and the clamp into the VSSO rail
+    vsso_bars = []
+    for mos in xmn:
+        for strip in mos.source:
+            extend(strip, vsso_rail.top)
+        vsso_bars.append(rect(cell, "Metal1", (mos.source[0].left, vsso_rail.top, mos.source[-1].right,
+                                               mos.active.bottom - 0.18)))
     extend(xmcn.source[0], vsso_rail.top)
 
-    # XMN drains on Metal1 and Metal2, gate and clamp on GN
-    out_low = sd_strap(cell, xmn, "drain", "top", 2.0)
-    rect(cell, "Metal2", out_low)
-    gn_y = xmn.gate.center().y
-    link("GN", gn_y, xmn.gate.center().x, gn_y)
+    # XMN drains on Metal1 and Metal2, gates and clamp on GN
+    straps = [sd_strap(cell, mos, "drain", "top", 2.0) for mos in xmn]
+    out_low = rect(cell, "Metal2", (straps[0].left, straps[0].bottom, straps[1].right, straps[1].top))
+    gn_y = xmn[0].gate.center().y
+    for mos in xmn:
+        link("GN", gn_y, mos.gate.center().x, gn_y)
     link("GN", gn_y, *top_end(xmcn.drain[0]))
     link("DRVB", over["DRVB"], *gate_end(xmcn))
 
@@ -258,7 +253,7 @@ def draw_ishp_driver(layout):
     n_small = small_row("nmosHV", n_row, n2_bottom, False, "top", ("VSS", n_tap_y), n_tracks, top_end)
 
     # TAPS, WELLS, IMPLANT AND THICK OXIDE
-    vddo_well = [ps_dummy.active.left - 0.62, p_top - finger - 0.62, xmcp.active.right + 0.62,
+    vddo_well = [vddo_dummies[0].active.left - 0.62, p_top - finger - 0.62, xmcp.active.right + 0.62,
                  vddo_rail.bottom + 0.25 + 1.1 + 0.62]
     rect(cell, "NWell", vdd_well)
     rect(cell, "NWell", vddo_well)
@@ -270,7 +265,7 @@ def draw_ishp_driver(layout):
     ptap(cell, left - 0.3, n_tap_y - 0.5, row_right - left + 0.6, 1.0)
     rect(cell, "ThickGateOx", (0, vdd_well[1] - 0.2, width, height))
     rect(cell, "ThickGateOx", (0, 0, width, n_high - 0.3))
-    for group in (p_loop + vdd_dummies, [ps_dummy, xmrp, xmp, vddo_dummy, xmcp], p_small):
+    for group in (p_loop + vdd_dummies + [xmrp], vddo_dummies + [xmp, xmcp], p_small):
         cover(cell, "pSD", [mos.active for mos in group], 0.4)
 
     # SUPPLY STRAPS
@@ -293,8 +288,12 @@ def draw_ishp_driver(layout):
     # carry it only across their own height.
     vddo_band = rect(cell, "Metal3", (vddo_bar.left, vddo_bar.bottom, vddo_bar.right, height))
     via_field(cell, pya.DBox(vddo_bar.left, vddo_bar.bottom, vddo_bar.right, vddo_rail.top), "Metal1", "Metal3")
-    vsso_band = rect(cell, "Metal3", (vsso_bar.left, 0.0, vsso_bar.right, vsso_bar.top))
-    via_field(cell, pya.DBox(vsso_bar.left, vsso_rail.bottom, vsso_bar.right, vsso_bar.top), "Metal1", "Metal3")
+    vsso_band = rect(cell, "Metal3", (vsso_bars[0].left, 0.0, vsso_bars[-1].right, vsso_bars[0].top))
+    via_field(cell, pya.DBox(vsso_band.left, vsso_rail.bottom, vsso_band.right, vsso_rail.top), "Metal1", "Metal3")
+    # Metal2 on the bars stops clear of the VSS track that runs under the XMN row
+    island_low = under["VSS"] + WIDTH["Metal2"] / 2 + 0.25
+    for bar in vsso_bars:
+        via_field(cell, pya.DBox(bar.left, island_low, bar.right, bar.top), "Metal1", "Metal3")
 
     # Metal2 over every rail, tied down every 2 um away from the strap stacks and the via fields
     for box, keep_out in ((vdd_rail, (vdd_strap - 1.0, vdd_strap + 1.0)),
@@ -330,10 +329,10 @@ def draw_ishp_driver(layout):
     # One Metal3 trunk covers both drain straps over their whole length, with via fields along them,
     # so a drain strip's current rises where it lands. The trunk joins the capacitor plates through a
     # Metal5 bridge in the gap and leaves through the right edge.
-    out_x = xmn.drain[4].center().x
+    out_x = xmn[1].drain[1].center().x
     trunk = rect(cell, "Metal3", (min(out_low.left, out_high.left), out_low.bottom,
                                   max(out_low.right, out_high.right), out_high.top))
-    for strap in (out_high, out_low):
+    for strap in [out_high] + straps:
         via_field(cell, strap, "Metal1", "Metal3")
     out_exit = rect(cell, "Metal3", (trunk.left, middle - out_width / 2, width, middle + out_width / 2))
     rect(cell, "Metal5", (out_x - bridge / 2, plate_n.top - 0.1, out_x + bridge / 2, plate_p.bottom + 0.1))

@@ -1,48 +1,31 @@
 import pya
 
-from draw import Mos, gate_strap, ntap, place_mos, port, ptap, rect, sd_strap, via, wire, write
+from draw import Mos, gate_strap, ntap, place_mos, port, ptap, rect, via, wire, write
 
 
 # DRAW ISHP_INPUT
 #
-# Bands from the bottom: VSS rail, sinks XMS with the cascodes XMK at their right end; N pair with
-# its boost pair above it, the halves of its tail either side and a half of XMSWN over each; P pair
-# and XMSWP in a well of their own; P boost pair in another, with the N mirror XMQN to its right;
-# VDD well with the P mirror XMQP, XMPT, mirror XMM with the cascodes XMC at its right end, VDD
-# rail. Both pair wells are tied to VDD by a Metal2 track across their taps. The pairs are
-# point-symmetric about their centre, and the Metal3 columns that join the bands are
-# mirror-symmetric about the pairs' axis. The switch references and the small devices sit beside the
-# tail halves and XMPT, and their nets climb on columns at the left and right edges.
+# Bands from the bottom: VSS rail, sinks XMS with the cascodes XMK at their right end, N pair between
+# the halves of its tail, P pair in its own well on SP, XMPT, mirror XMM with the cascodes XMC at its
+# right end, VDD rail. The pairs are point-symmetric about their centre, and the Metal3 columns that
+# join the bands are mirror-symmetric about the pairs' axis.
 
 def draw_ishp_input(layout):
     cell = layout.create_cell("ishp_input")
 
     # Device sizes as (w, l, ng) of one device, ng as drawn
-    PAIR_N = (16.0, 4.0, 4)        # XMN1 XMN2
-    BOOST_N = (12.0, 4.0, 4)       # XMNB1 XMNB2
+    PAIR_N = (16.0, 4.0, 4)        # XMN1 XMN2, ng 2 in the schematic
     PAIR_P = (32.0, 4.0, 4)        # XMP1 XMP2
-    BOOST_P = (40.0, 4.0, 4)       # XMPB1 XMPB2
     TAIL_N = (20.0, 8.0, 2)        # XMNT, one finger each side of the N pair
     TAIL_P = (40.0, 4.0, 4)        # XMPT
     MIRROR = (80.0, 4.0, 8)        # XMM1 XMM2, half of each device per row
-    SINK = (60.0, 8.0, 6)          # XMS1 XMS2, half of each device per row
+    SINK = (40.0, 8.0, 4)          # XMS1 XMS2, half of each device per row
     CASCODE_P = (20.0, 1.0, 2)     # XMC1 XMC2
     CASCODE_N = (10.0, 1.0, 1)     # XMK1 XMK2
-    SWITCH_N = (8.0, 4.0, 2)       # XMSWN, one half over each half of the tail
-    SWITCH_P = (32.0, 4.0, 4)      # XMSWP
-    MIRROR_QP = (36.0, 4.0, 9)     # XMQP1 (4 fingers) and XMQP2 (5) in one row
-    MIRROR_QN = (2.0, 4.0)         # finger of XMQN1 (4) and XMQN2 (3), rows of 4 and 3
-    REF_N = (4.0, 8.0, 1)          # XMRFN
-    REF_P = (8.0, 4.0, 2)          # XMRFP
-    DIODE_N = (1.0, 8.0, 1)        # XMDN
-    DIODE_P = (4.0, 8.0, 1)        # XMDP
-    BLEED_N = (1.0, 8.0, 1)        # XMKN
-    BLEED_P = (2.0, 4.0, 1)        # XMKP
-    SWITCH = (0.5, 2.0, 1)         # the fourteen power-down switches, weak
+    SWITCH = (0.5, 2.0, 1)         # the eight power-down switches, weak
 
     GAP = 0.5                      # Activ to Activ beside a dummy
     ROW_GAP = 1.6                  # Activ to Activ of two rows whose gate straps face each other
-    BOOST_GAP = 2.8                # main pair to boost pair, room for two crossing tracks
     PIN = 0.5                      # width of a Metal3 pin
     WIDTH_METAL3 = 0.2
 
@@ -57,13 +40,11 @@ def draw_ishp_input(layout):
     GAP_CONTACT = 0.5              # gate contacts of the inner fingers, either side of the axis
     LEFT_PINS = [0.75 + k for k in range(4)]
     SN_COLUMN = 4.75
-    VREFN_COLUMN, QP_COLUMN = LEFT_PINS[0], LEFT_PINS[1]   # above the sinks, below XMPT
 
     sink_half = activ_width(SINK[1], SINK[2]) / 2 + GAP + activ_width(SINK[1], 1)
     axis = 0.5 + sink_half
     cascode_n_width = activ_width(CASCODE_N[1], CASCODE_N[2])
     width = axis + sink_half + 0.6 + 2 * cascode_n_width + 0.5 + 0.55
-    VREFP_COLUMN, SNB_COLUMN, QN_COLUMN = width - 0.75, width - 1.75, width - 2.75
     height = float("inf")          # set once the top rail is placed
 
     # PRIMITIVES OF THIS CELL
@@ -85,9 +66,6 @@ def draw_ishp_input(layout):
 
     def centre_x(box):
         return box.center().x
-
-    def centre_y(box):
-        return box.center().y
 
     def strips(mos):  # source and drain strips, left to right
         return sorted(mos.source + mos.drain, key=lambda b: b.left)
@@ -133,14 +111,6 @@ def draw_ishp_input(layout):
     def to_metal1(strip, y):  # strip extended in Metal1 to a rail or tap at y
         rect(cell, "Metal1", (strip.left, min(y, strip.bottom), strip.right, max(y, strip.top)))
 
-    def link(strip, y, x):  # Metal1 from a strip at height y across to x, then a via there
-        rect(cell, "Metal1", (min(strip.left, x - 0.08), y - 0.13, max(strip.right, x + 0.08), y + 0.13))
-
-    def diode(mos, pad):  # gate pad joined to the drain strip beside it
-        strip = mos.drain[0]
-        rect(cell, "Metal1", (strip.left, min(strip.top, pad.bottom), strip.right, max(strip.bottom, pad.top)))
-        rect(cell, "Metal1", (min(pad.left, strip.left), pad.bottom, max(pad.right, strip.right), pad.top))
-
     def pins_label(name, x, top):
         y1, y2 = (height - 1.0, height) if top else (0.0, 1.0)
         port(cell, "Metal3", (x - PIN / 2, y1, x + PIN / 2, y2), name)
@@ -183,7 +153,7 @@ def draw_ishp_input(layout):
             up2(axis + sign * GATE, y_track)
             ys[net].append(y_track)
 
-        # upper row DA S DB S DA, lower row turned
+        # upper row S DA S DB S, lower row turned
         s_level, a_level, b_level = 0.2 * unit, 0.5 * unit, 0.8 * unit
         up_strips, low_strips = strips(upper), strips(lower)
         source_y = [upper.active.bottom + s_level, lower.active.bottom + unit - s_level]
@@ -204,33 +174,7 @@ def draw_ishp_input(layout):
             up2(axis + sign * drain_offset, y_stub)
             ys[full].append(y_full)
             ys[stub].append(y_stub)
-        return {"lower": lower, "upper": upper, "dummies": dummies, "source_y": source_y, "y": ys,
-                "sources": [up_strips[1], low_strips[1]]}
-
-    def well_pair(size, y, drain_offset):
-        # a P pair in a well of its own, with taps either side on VDD
-        pmos = pair("pmosHV", size, y, drain_offset)
-        half = activ_width(size[1], size[2]) / 2 + GAP + activ_width(size[1], 1)
-        top = pmos["upper"].active.top
-        taps = [ntap(cell, x, y, 1.0, top - y) for x in (axis - half - 0.6 - 1.0, axis + half + 0.6)]
-        rect(cell, "pSD", (pmos["dummies"][0][0].active.left - 0.18, y - 0.4,
-                           pmos["dummies"][1][0].active.right + 0.18, top + 0.4))
-        for (lower, upper), tap in zip(pmos["dummies"], taps):
-            strip = lower.source[0] if tap.left < lower.active.left else lower.drain[0]
-            rect(cell, "Metal1", (min(tap.right, strip.left), lower.active.top,
-                                  max(tap.left, strip.right), upper.active.bottom))
-        xs = [centre_x(tap) for tap in taps]
-
-        # The source tracks pass over the taps without a via, out to the switches and columns beside
-        # the well.
-        for y_source in pmos["source_y"]:
-            metal2(y_source, xs[0], xs[1])
-        vdd_y = y + 0.65 * finger(size)
-        for x in xs:
-            up(x, vdd_y)
-        metal2(vdd_y, xs[0], xs[1])
-        pmos["taps"], pmos["vdd_y"] = taps, vdd_y
-        return pmos
+        return {"lower": lower, "upper": upper, "dummies": dummies, "source_y": source_y, "y": ys}
 
     # VSS RAIL
     rail = 1.5
@@ -239,7 +183,7 @@ def draw_ishp_input(layout):
     rect(cell, "Metal2", vss_rail)
 
     # SINKS XMS1 (A) AND XMS2 (B)
-    # Drains on the even strips: row a A BB AA B under row b B AA BB A.
+    # row a S A A S B B S under row b S B B S A A S
     w, l, ng = SINK
     unit = finger(SINK)
     main = activ_width(l, ng)
@@ -262,9 +206,9 @@ def draw_ishp_input(layout):
     ptap(cell, 0.3, tap_low_y, width - 0.6, 1.0)
     tap_low = rect(cell, "Metal1", (0.3, tap_low_y, width - 0.3, tap_low_y + 1.0))
 
-    for strip in row_a.drain:
+    for strip in row_a.source:
         to_metal1(strip, vss_rail.top)
-    for strip in row_b.drain:
+    for strip in row_b.source:
         to_metal1(strip, tap_low.bottom)
     for lower, upper in sink_dummies:
         to_metal1(lower.source[0], vss_rail.top)
@@ -297,15 +241,23 @@ def draw_ishp_input(layout):
     # sink tracks
     xb_x, gn_x = centre_x(k1.drain[0]), centre_x(k2.drain[0])
     bl_x, br_x = axis - BOTTOM_DRAIN, axis + BOTTOM_DRAIN
-    drains_a, drains_b = row_a.source, row_b.source
-    for row_y, tracks in ((row_a_y, ((bl_a_y, drains_a[0::2], ndl.drain[0]), (br_a_y, drains_a[1::2], ndr.drain[0]))),
-                          (row_b_y, ((row_b_y + 3.0, drains_b[1::2], k1.source[0]),
-                                     (row_b_y + 5.5, drains_b[0::2], k2.source[0])))):
-        for (y, drains, end), x in zip(tracks, (bl_x, br_x)):
-            for strip in drains + [end]:
-                up(centre_x(strip), y)
-            metal2(y, centre_x(drains[0]), centre_x(end))
-            up2(x, y)
+    up(centre_x(row_a.drain[0]), bl_a_y)
+    up(centre_x(row_a.drain[1]), br_a_y)
+    up(centre_x(ndl.drain[0]), bl_a_y)
+    up(centre_x(ndr.drain[0]), br_a_y)
+    metal2(bl_a_y, centre_x(row_a.drain[0]), centre_x(ndl.drain[0]))
+    metal2(br_a_y, br_x, centre_x(ndr.drain[0]))
+    up2(bl_x, bl_a_y)
+    up2(br_x, br_a_y)
+    bl_b_y, br_b_y = row_b_y + 3.0, row_b_y + 5.5
+    up(centre_x(row_b.drain[1]), bl_b_y)
+    up(centre_x(row_b.drain[0]), br_b_y)
+    up(centre_x(k1.source[0]), bl_b_y)
+    up(centre_x(k2.source[0]), br_b_y)
+    metal2(bl_b_y, bl_x, centre_x(k1.source[0]))
+    metal2(br_b_y, centre_x(row_b.drain[0]), centre_x(k2.source[0]))
+    up2(bl_x, bl_b_y)
+    up2(br_x, br_b_y)
 
     # XB and GN to the bottom edge
     cascode_y = row_b_y + 8.0
@@ -316,7 +268,7 @@ def draw_ishp_input(layout):
     metal2(xb_switch_y, centre_x(ndx.drain[0]), xb_x)
     up2(xb_x, xb_switch_y)
 
-    # N PAIR AND BOOST PAIR WITH THE TAIL
+    # N PAIR WITH ITS TAIL
     w, l, ng = TAIL_N
     tail_w = activ_width(l, 1)
     pair_half = activ_width(PAIR_N[1], PAIR_N[2]) / 2 + GAP + activ_width(PAIR_N[1], 1)
@@ -330,14 +282,9 @@ def draw_ishp_input(layout):
         to_metal1(t.source[0], tap_low.top)
 
     npair = pair("nmosHV", PAIR_N, n_y, TOP_DRAIN)
-    pair_top = npair["upper"].active.top
-    nboost = pair("nmosHV", BOOST_N, pair_top + BOOST_GAP, TOP_DRAIN)
-    for (lower, upper), (boost_lower, _) in zip(npair["dummies"], nboost["dummies"]):
+    for lower, upper in npair["dummies"]:
         to_metal1(lower.source[0], tap_low.top)
         to_metal1(lower.drain[0], tap_low.top)
-        # the dummy stacks carry VSS from the lower tap strip to the upper one
-        to_metal1(upper.source[0], boost_lower.source[0].bottom)
-        to_metal1(upper.drain[0], boost_lower.drain[0].bottom)
     sn_left, sn_right = centre_x(tail_left.drain[0]), centre_x(tail_right.drain[0])
     for y in npair["source_y"]:
         up(sn_left, y)
@@ -346,95 +293,37 @@ def draw_ishp_input(layout):
     metal2(npair["source_y"][1], SN_COLUMN, sn_right)
     up2(SN_COLUMN, npair["source_y"][1])
 
-    # XMSWN, one half over each half of the tail, sources on its drain
-    w, l, ng = SWITCH_N
-    switch_y = pair_top + 1.5
-    swn_left = place_mos(cell, "nmosHV", w, l, ng, tail_left.active.right - activ_width(l, ng), switch_y)
-    swn_right = place_mos(cell, "nmosHV", w, l, ng, tail_right.active.left, switch_y, mirror=True)
-    swn_pads = [gate_strap(cell, s, "bottom") for s in (swn_left, swn_right)]
-    swn_bars = [sd_strap(cell, s, "source", "top") for s in (swn_left, swn_right)]
-    for tail, source in ((tail_left, swn_left.source[-1]), (tail_right, swn_right.source[0])):
-        rect(cell, "Metal1", (source.left, tail.drain[0].top, source.right, source.bottom))
-
-    # QP and VREFN cross between the pairs
-    qp_y, vrefn_y = switch_y + 0.2, centre_y(swn_pads[0])
-    for switch, pad in zip((swn_left, swn_right), swn_pads):
-        up(centre_x(switch.drain[0]), qp_y)
-        up(centre_x(pad), vrefn_y)
-    metal2(qp_y, QP_COLUMN, centre_x(swn_right.drain[0]))
-    up2(QP_COLUMN, qp_y)
-    metal2(vrefn_y, VREFN_COLUMN, centre_x(swn_pads[1]))
-    up2(VREFN_COLUMN, vrefn_y)
-
-    # SNB from the boost sources to the right edge
-    for y, strip in zip(nboost["source_y"], nboost["sources"]):
-        metal2(y, centre_x(strip), SNB_COLUMN)
-        up2(SNB_COLUMN, y)
-
-    # bleed XMKN, diode XMDN and switch XMNDRF left of the tail, sources on one spine
-    small_x = 1.0
-    kn = place_mos(cell, "nmosHV", BLEED_N[0], BLEED_N[1], 1, small_x, tail_y)
-    dn = place_mos(cell, "nmosHV", DIODE_N[0], DIODE_N[1], 1, small_x, tail_y + 2.0)
-    ndrf = place_mos(cell, "nmosHV", SWITCH[0], SWITCH[1], 1, small_x, tail_y + 5.0)
-    kn_pad = gate_strap(cell, kn, "bottom")
-    dn_pad = gate_strap(cell, dn, "top")
-    ndrf_pad = gate_strap(cell, ndrf, "top")
-    to_metal1(kn.source[0], tap_low.top)
-    rect(cell, "Metal1", (kn.source[0].left, kn.source[0].top, kn.source[0].right, ndrf.source[0].bottom))
-    diode(dn, dn_pad)
-    kn_y, dn_y, ndrf_y = tail_y + 0.5, tail_y + 2.5, centre_y(ndrf.drain[0])
-    up(centre_x(kn.drain[0]), kn_y)
-    metal2(kn_y, QP_COLUMN, centre_x(kn.drain[0]))
-    up2(QP_COLUMN, kn_y)
-    for strip, y in ((dn.drain[0], dn_y), (ndrf.drain[0], ndrf_y)):
-        up(centre_x(strip), y)
-        metal2(y, VREFN_COLUMN, centre_x(strip))
-        up2(VREFN_COLUMN, y)
-
-    # reference XMRFN right of the tail
-    rfn = place_mos(cell, "nmosHV", REF_N[0], REF_N[1], 1, tail_right.active.right + 0.6, tail_y)
-    rfn_pad = gate_strap(cell, rfn, "bottom")
-    to_metal1(rfn.source[0], tap_low.top)
-    rfn_y = tail_y + 2.0
-    up(centre_x(rfn.drain[0]), rfn_y)
-    metal2(rfn_y, centre_x(rfn.drain[0]), VREFP_COLUMN)
-    up2(VREFP_COLUMN, rfn_y)
-
-    # tap strip between the N pairs and the P well
-    n_top = max(nboost["upper"].active.top + 0.76, swn_bars[0].top)
+    # tap strip between the N pair and the P well
+    n_top = max(npair["upper"].active.top + 0.76, tail_left.active.top)
     tap_high_y = n_top + 0.55
     ptap(cell, 0.3, tap_high_y, width - 0.6, 1.0)
     tap_high = rect(cell, "Metal1", (0.3, tap_high_y, width - 0.3, tap_high_y + 1.0))
-    for lower, upper in nboost["dummies"]:
+    for lower, upper in npair["dummies"]:
         to_metal1(upper.source[0], tap_high.bottom)
         to_metal1(upper.drain[0], tap_high.bottom)
 
-    # P PAIR AND XMSWP IN THEIR WELL
+    # P PAIR IN ITS WELL ON SP
     well_sp_bottom = tap_high.top + 0.8
     p_y = well_sp_bottom + 1.0
-    ppair = well_pair(PAIR_P, p_y, BOTTOM_DRAIN)
-    sp_taps = ppair["taps"]
+    ppair = pair("pmosHV", PAIR_P, p_y, BOTTOM_DRAIN)
+    p_half = activ_width(PAIR_P[1], PAIR_P[2]) / 2 + GAP + activ_width(PAIR_P[1], 1)
+    sp_taps = []
     p_top = ppair["upper"].active.top
+    for x in (axis - p_half - 0.6 - 1.0, axis + p_half + 0.6):
+        sp_taps.append(ntap(cell, x, p_y, 1.0, p_top - p_y))
+    well_sp = rect(cell, "NWell", (sp_taps[0].left - 0.62, well_sp_bottom, sp_taps[1].right + 0.62, p_top + 1.0))
+    rect(cell, "pSD", (ppair["dummies"][0][0].active.left - 0.18, p_y - 0.4,
+                       ppair["dummies"][1][0].active.right + 0.18, p_top + 0.4))
+    for (lower, upper), tap in zip(ppair["dummies"], sp_taps):
+        strip = lower.source[0] if tap.left < lower.active.left else lower.drain[0]
+        rect(cell, "Metal1", (min(tap.right, strip.left), lower.active.top,
+                              max(tap.left, strip.right), upper.active.bottom))
     sp_left, sp_right = centre_x(sp_taps[0]), centre_x(sp_taps[1])
     for y in ppair["source_y"]:
+        up(sp_left, y)
+        up(sp_right, y)
+        metal2(y, sp_left, sp_right)
         up2(axis + SP_COLUMN, y)
-
-    w, l, ng = SWITCH_P
-    swp = place_mos(cell, "pmosHV", w, l, ng, sp_taps[1].right + 0.6, p_y)
-    swp_pad = gate_strap(cell, swp, "top")
-    sd_strap(cell, swp, "source", "bottom")
-    swp_source_y = ppair["source_y"][1]
-    up(centre_x(swp.source[0]), swp_source_y)
-    metal2(swp_source_y, sp_right, centre_x(swp.source[0]))
-    swp_drain_y = p_y + finger(SWITCH_P) / 2
-    for strip in swp.drain:
-        up(centre_x(strip), swp_drain_y)
-    metal2(swp_drain_y, centre_x(swp.drain[0]), QN_COLUMN)
-    up2(QN_COLUMN, swp_drain_y)
-    up(centre_x(swp_pad), centre_y(swp_pad))
-    metal2(centre_y(swp_pad), centre_x(swp_pad), VREFP_COLUMN)
-    up2(VREFP_COLUMN, centre_y(swp_pad))
-    well_sp = rect(cell, "NWell", (sp_taps[0].left - 0.62, well_sp_bottom, swp.active.right + 0.62, p_top + 1.0))
 
     # SP power-down switch in the substrate left of the well
     w, l, ng = SWITCH
@@ -445,102 +334,13 @@ def draw_ishp_input(layout):
     up(centre_x(ndp.drain[0]), ndp_y)
     metal2(ndp_y, centre_x(ndp.drain[0]), sp_left)
 
-    # P BOOST PAIR IN ITS WELL
-    well_spb_bottom = well_sp.top + 2.0
-    q_y = well_spb_bottom + 1.0
-    pboost = well_pair(BOOST_P, q_y, BOTTOM_DRAIN)
-    spb_taps = pboost["taps"]
-    q_top = pboost["upper"].active.top
-    spb_left, spb_right = centre_x(spb_taps[0]), centre_x(spb_taps[1])
-    for y in pboost["source_y"]:
-        up2(spb_right, y)
-    well_spb = rect(cell, "NWell", (spb_taps[0].left - 0.62, well_spb_bottom, spb_taps[1].right + 0.62, q_top + 1.0))
-
-    # SPB power-down switch left of the well, with a tap of its own
-    ndb_y = pboost["source_y"][1]
-    ndb = place_mos(cell, "nmosHV", w, l, ng, ndp.active.left, ndb_y - w / 2)
-    ndb_pad = gate_strap(cell, ndb, "top")
-    ndb_tap = ptap(cell, ndb.active.left - 1.0 - 1.0, ndb_y - 1.0, 1.0, 2.0)
-    link(ndb.source[0], ndb_y, ndb_tap.right)
-    to_metal1(ndb.source[0], ndp.source[0].top)
-    up(centre_x(ndb.drain[0]), ndb_y)
-    metal2(ndb_y, centre_x(ndb.drain[0]), spb_left)
-
-    # N MIRROR XMQN1 (A) AND XMQN2 (B) RIGHT OF THE SPB WELL
-    # Drains on the even strips: row 1 A BB A under row 2 B AA, between two tap strips.
-    unit_w, l = MIRROR_QN
-    mq_x = well_spb.right + 1.4
-    tap_q1_y = well_sp.top + 0.8
-    ptap(cell, mq_x, tap_q1_y, width - 0.3 - mq_x, 1.0)
-    tap_q1 = rect(cell, "Metal1", (mq_x, tap_q1_y, width - 0.3, tap_q1_y + 1.0))
-    qn1_y = tap_q1.top + 0.6
-    qn2_y = qn1_y + unit_w + ROW_GAP
-    qn_row1 = place_mos(cell, "nmosHV", 4 * unit_w, l, 4, mq_x, qn1_y)
-    qn_row2 = place_mos(cell, "nmosHV", 3 * unit_w, l, 3, mq_x + l + 0.38, qn2_y)
-    tap_q2_y = qn2_y + unit_w + 0.6
-    ptap(cell, mq_x, tap_q2_y, width - 0.3 - mq_x, 1.0)
-    tap_q2 = rect(cell, "Metal1", (mq_x, tap_q2_y, width - 0.3, tap_q2_y + 1.0))
-    rect(cell, "Metal1", (width - 1.3, tap_high.top, width - 0.3, tap_q2.bottom))   # VSS from the tap strip below
-    qn_pad1 = contacted_strap(qn_row1, "top")
-    qn_pad2 = contacted_strap(qn_row2, "bottom")
-    rect(cell, "Metal1", (qn_pad1.left, qn_pad1.bottom, qn_pad1.right, qn_pad2.top))
-    for strip in qn_row1.drain:
-        to_metal1(strip, tap_q1.top)
-    for strip in qn_row2.drain:
-        to_metal1(strip, tap_q2.bottom)
-    qn_gate_y = (qn_row1.active.top + qn_row2.active.bottom) / 2
-    up(centre_x(qn_pad1), qn_gate_y)
-    metal2(qn_gate_y, centre_x(qn_pad1), QN_COLUMN)
-    up2(QN_COLUMN, qn_gate_y)
-    drains1, drains2 = qn_row1.source, qn_row2.source
-    for y, drains, column in ((qn1_y + 1.4, [drains1[0], drains1[2]], QN_COLUMN),
-                              (qn1_y + 0.6, [drains1[1]], SNB_COLUMN),
-                              (qn2_y + 0.6, [drains2[1]], QN_COLUMN),
-                              (qn2_y + 1.4, [drains2[0]], SNB_COLUMN)):
-        for strip in drains:
-            up(centre_x(strip), y)
-        metal2(y, centre_x(drains[0]), column)
-        up2(column, y)
-
-    # QN power-down switch left of XMQN2, drain onto the gate strap of XMQN1
-    w, l, ng = SWITCH
-    ndq = place_mos(cell, "nmosHV", w, l, ng, mq_x, qn2_y + 1.0)
-    ndq_pad = gate_strap(cell, ndq, "bottom")
-    to_metal1(ndq.source[0], tap_q2.bottom)
-    to_metal1(ndq.drain[0], qn_pad1.bottom)
-
-    # VDD WELL
-    well_vdd_bottom = well_spb.top + 2.0
-
-    # P mirror XMQP1 (A) and XMQP2 (B), drains on the odd strips: BB AA BB AA B
-    w, l, ng = MIRROR_QP
-    qp_row_y = well_vdd_bottom + 0.8
-    qp_row = place_mos(cell, "pmosHV", w, l, ng, 5.5, qp_row_y)
-    qp_pad = contacted_strap(qp_row, "top")
-    qp_vdd_y, qp_spb_y, qp_y2 = qp_row_y + 0.6, qp_row_y + 1.6, qp_row_y + 2.6
-    for strip in qp_row.source:
-        up(centre_x(strip), qp_vdd_y)
-    metal2(qp_vdd_y, centre_x(qp_row.source[0]), centre_x(qp_row.source[-1]))
-    qp_a, qp_b = qp_row.drain[1::2], qp_row.drain[0::2]
-    for strip in qp_b:
-        up(centre_x(strip), qp_spb_y)
-    metal2(qp_spb_y, centre_x(qp_b[0]), spb_right)
-    up2(spb_right, qp_spb_y)
-    for strip in qp_a:
-        up(centre_x(strip), qp_y2)
-    metal2(qp_y2, QP_COLUMN, centre_x(qp_a[-1]))
-    up2(QP_COLUMN, qp_y2)
-    qp_gate_y = centre_y(qp_pad)
-    up(centre_x(qp_pad), qp_gate_y)
-    metal2(qp_gate_y, QP_COLUMN, centre_x(qp_pad))
-    up2(QP_COLUMN, qp_gate_y)
-
-    # XMPT
+    # VDD WELL WITH XMPT
+    well_vdd_bottom = well_sp.top + 2.0
     w, l, ng = TAIL_P
-    tail_p_y = qp_row.active.top + 1.4
+    tail_p_y = well_vdd_bottom + 0.8
     tail_p = place_mos(cell, "pmosHV", w, l, ng, axis - activ_width(l, ng) / 2, tail_p_y, mirror=True)
     vbpt_pad = gate_strap(cell, tail_p, "top")
-    tail_sp_y, tail_vdd_y = tail_p_y + 2.5, tail_p_y + 7.0
+    tail_sp_y, tail_vdd_y = tail_p_y + 2.5, tail_p_y + 6.0
     for strip in tail_p.source:   # outer and middle strips are SP
         up(centre_x(strip), tail_sp_y)
     metal2(tail_sp_y, centre_x(tail_p.source[0]), centre_x(tail_p.source[-1]))
@@ -548,67 +348,21 @@ def draw_ishp_input(layout):
     vdd_taps = [ntap(cell, tail_p.active.left - 0.8 - 1.0, tail_p_y, 1.0, finger(TAIL_P)),
                 ntap(cell, tail_p.active.right + 0.8, tail_p_y, 1.0, finger(TAIL_P))]
     vdd_x = [centre_x(s) for s in tail_p.drain]
-    p_row_top = tail_p.active.top
 
-    # reference XMRFP left of XMPT, top-aligned so that its gate meets VBPT
-    w, l, ng = REF_P
-    rfp = place_mos(cell, "pmosHV", w, l, ng, vdd_taps[0].left - 0.6 - activ_width(l, ng), p_row_top - finger(REF_P))
-    rfp_pad = gate_strap(cell, rfp, "top")
-    rfp_y = p_row_top - 2.0
-    up(centre_x(rfp.drain[0]), rfp_y)
-    metal2(rfp_y, VREFN_COLUMN, centre_x(rfp.drain[0]))
-    up2(VREFN_COLUMN, rfp_y)
-
-    # power-down switches of SN SNB VREFP QP, the third under the source strip of XMRFP
+    # SN power-down switch, left of XMPT
     w, l, ng = SWITCH
-    switch_pitch = activ_width(l, ng) + 0.6
-    pdrf_x = rfp.source[0].right - activ_width(l, ng) + 0.07
     pdn_y = tail_p_y + 2.0
-    pdn, pdb, pdrf, pdq = [place_mos(cell, "pmosHV", w, l, ng, pdrf_x - k * switch_pitch, pdn_y - w / 2)
-                           for k in (2, 1, 0, -1)]
-    ep_pads = [gate_strap(cell, d, "top") for d in (pdn, pdb, pdrf, pdq)]
+    pdn = place_mos(cell, "pmosHV", w, l, ng, SN_COLUMN + 0.6, pdn_y - w / 2)
+    pdn_pad = gate_strap(cell, pdn, "top")
     up(centre_x(pdn.source[0]), pdn_y)
     metal2(pdn_y, SN_COLUMN, centre_x(pdn.source[0]))
     up2(SN_COLUMN, pdn_y)
-    for switch, y, column in ((pdb, tail_p_y + 1.2, SNB_COLUMN), (pdrf, tail_p_y + 0.6, VREFP_COLUMN)):
-        to_metal1(switch.source[0], y - 0.145)
-        up(centre_x(switch.source[0]), y)
-        metal2(y, centre_x(switch.source[0]), column)
-        up2(column, y)
-    for switch in (pdn, pdb):
-        to_metal1(switch.drain[0], tail_vdd_y)
-    rect(cell, "Metal1", (pdrf.drain[0].left, pdrf.drain[0].top, pdrf.drain[0].right, rfp.source[0].bottom))
-
-    # QP switch fed from the VDD strip of XMPDRF, drain down onto the gate strap of XMQP1
-    bridge_y = pdq.active.top + 1.2
-    to_metal1(pdq.source[0], bridge_y + 0.13)
-    rect(cell, "Metal1", (pdrf.drain[0].left, bridge_y - 0.13, pdq.source[0].right, bridge_y + 0.13))
-    to_metal1(pdq.drain[0], qp_pad.bottom)
-
-    # bleed XMKP and diode XMDP right of XMPT
-    w, l, ng = BLEED_P
-    kp = place_mos(cell, "pmosHV", w, l, ng, vdd_taps[1].right + 0.6, p_row_top - w)
-    kp_pad = gate_strap(cell, kp, "top")
-    to_metal1(kp.source[0], tail_vdd_y)
-    kp_y = p_row_top - 1.0
-    up(centre_x(kp.drain[0]), kp_y)
-    metal2(kp_y, centre_x(kp.drain[0]), QN_COLUMN)
-    up2(QN_COLUMN, kp_y)
-    w, l, ng = DIODE_P
-    dp = place_mos(cell, "pmosHV", w, l, ng, kp.active.right + 0.6, p_row_top - w)
-    dp_pad = gate_strap(cell, dp, "top")
-    diode(dp, dp_pad)
-    dp_y = p_row_top - 2.0
-    up(centre_x(dp.drain[0]), dp_y)
-    metal2(dp_y, centre_x(dp.drain[0]), VREFP_COLUMN)
-    up2(VREFP_COLUMN, dp_y)
-
-    # VDD track of the row
-    for strip in tail_p.drain + rfp.source + [pdn.drain[0], pdb.drain[0], kp.source[0], dp.source[0]]:
+    for strip in tail_p.drain:
         up(centre_x(strip), tail_vdd_y)
-    for tap in vdd_taps:
-        up(centre_x(tap), tail_vdd_y)
-    metal2(tail_vdd_y, centre_x(pdn.drain[0]), centre_x(dp.source[0]))
+    metal2(tail_vdd_y, centre_x(pdn.drain[0]), centre_x(vdd_taps[1]))
+    for x in (centre_x(pdn.drain[0]), centre_x(vdd_taps[0]), centre_x(vdd_taps[1])):
+        up(x, tail_vdd_y)
+    rect(cell, "Metal1", (pdn.drain[0].left, pdn.drain[0].bottom, pdn.drain[0].right, tail_vdd_y))
 
     # MIRROR XMM1 (A) AND XMM2 (B)
     # units A B B A in row 1 over B A A B in row 2
@@ -646,10 +400,10 @@ def draw_ishp_input(layout):
 
     # supply rail on top
     vdd_rail_y = eb_y + 0.6
-    well_vdd = pya.DBox(pdn.active.left - 1.0, well_vdd_bottom, width - 0.3, vdd_rail_y + rail + 0.62)
+    well_vdd = pya.DBox(mirror_dummies[0][0].active.left - 0.62 - 0.4, well_vdd_bottom,
+                        width - 0.3, vdd_rail_y + rail + 0.62)
     height = well_vdd.top
-    ntap(cell, mirror_dummies[0][0].active.left - 0.4, vdd_rail_y,
-         well_vdd.right - 0.62 - mirror_dummies[0][0].active.left + 0.4, rail)
+    ntap(cell, well_vdd.left + 0.62, vdd_rail_y, well_vdd.width() - 1.24, rail)
     vdd_rail = rect(cell, "Metal1", (0.0, vdd_rail_y, width, vdd_rail_y + rail))
     rect(cell, "Metal2", vdd_rail)
     rect(cell, "NWell", well_vdd)
@@ -706,15 +460,16 @@ def draw_ishp_input(layout):
     metal2(xt_switch_y, centre_x(pdx.drain[0]), xt_x - 0.4)   # long enough for the Metal2 area rule
     up2(xt_x, xt_switch_y)
 
-    # VDD columns from the pair wells, the P mirror, XMPT and row 2 up to the rail
+    # VDD columns from XMPT and row 2 up to the rail
     vdd_top = vdd_rail.center().y
     for x in vdd_x:
-        for y in (ppair["vdd_y"], pboost["vdd_y"], qp_vdd_y, tail_vdd_y, vdd2_y, vdd_top):
-            up2(x, y)
-        metal3(x, ppair["vdd_y"], vdd_top)
+        up2(x, tail_vdd_y)
+        up2(x, vdd2_y)
+        up2(x, vdd_top)
+        metal3(x, tail_vdd_y, vdd_top)
 
     # COLUMNS OF THE PAIRS
-    n_levels, p_levels = npair["y"], pboost["y"]
+    n_levels, p_levels = npair["y"], ppair["y"]
     gate_low = min(n_levels["FB"] + n_levels["IN"])
     metal3(axis - GATE, gate_low, height)
     metal3(axis + GATE, gate_low, height)
@@ -725,14 +480,6 @@ def draw_ishp_input(layout):
     metal3(br_x, min(bl_a_y, br_a_y), max(p_levels["A"] + p_levels["B"]))
     metal3(axis + SP_COLUMN, min(ppair["source_y"]), tail_sp_y)
     metal3(SN_COLUMN, npair["source_y"][1], pdn_y)
-
-    # COLUMNS OF THE CURRENT SWITCHES
-    metal3(VREFN_COLUMN, dn_y, rfp_y)
-    metal3(QP_COLUMN, kn_y, qp_gate_y)
-    metal3(VREFP_COLUMN, rfn_y, dp_y)
-    metal3(SNB_COLUMN, min(nboost["source_y"]), tail_p_y + 1.2)
-    metal3(QN_COLUMN, swp_drain_y, kp_y)
-    metal3(spb_right, min(pboost["source_y"]), qp_spb_y)
 
     # BIAS AND ENABLE LINES FROM THE LEFT
     vbn_x, vcn_x, vbnt_x, ebb_x = LEFT_PINS
@@ -747,18 +494,17 @@ def draw_ishp_input(layout):
         up(centre_x(pad), vcn_y)
     metal3(vbnt_x, 0.0, vbnt_y)
     up2(vbnt_x, vbnt_y)
-    metal2(vbnt_y, vbnt_x, centre_x(rfn_pad))
-    for pad in tail_pads + [kn_pad, rfn_pad]:
+    metal2(vbnt_y, vbnt_x, centre_x(tail_pads[1]))
+    for pad in tail_pads:
         up(centre_x(pad), vbnt_y)
-    ebb_pads = [ndrf_pad, ndp_pad, ndb_pad, ndq_pad]
-    metal3(ebb_x, 0.0, centre_y(ndb_pad))
-    up2(ebb_x, ebb_y)
+    ndp_gate_y = ndp_pad.center().y
+    metal3(ebb_x, 0.0, ndp_gate_y)
+    for y in (ebb_y, ndp_gate_y):
+        up2(ebb_x, y)
     metal2(ebb_y, ebb_x, spine_x)
     up(spine_x, ebb_y)
-    for pad in ebb_pads:
-        up2(ebb_x, centre_y(pad))
-        up(centre_x(pad), centre_y(pad))
-        metal2(centre_y(pad), min(ebb_x, centre_x(pad)), max(ebb_x, centre_x(pad)))
+    up(centre_x(ndp_pad), ndp_gate_y)
+    metal2(ndp_gate_y, ebb_x, centre_x(ndp_pad))
 
     metal3(vcp_x, vcp_y, height)
     up2(vcp_x, vcp_y)
@@ -768,22 +514,20 @@ def draw_ishp_input(layout):
     vbpt_y = vbpt_pad.center().y
     metal3(vbpt_x, vbpt_y, height)
     up2(vbpt_x, vbpt_y)
-    metal2(vbpt_y, vbpt_x, centre_x(kp_pad))
-    for pad in (vbpt_pad, rfp_pad, kp_pad):
-        up(centre_x(pad), vbpt_y)
-    eb_gate_y = centre_y(ep_pads[0])
-    metal3(eb_x, eb_gate_y, height)
-    for y in (eb_y, eb_gate_y):
+    metal2(vbpt_y, vbpt_x, axis + GATE + 0.5)
+    up(centre_x(vbpt_pad), vbpt_y)
+    pdn_gate_y = pdn_pad.center().y
+    metal3(eb_x, pdn_gate_y, height)
+    for y in (eb_y, pdn_gate_y):
         up2(eb_x, y)
     metal2(eb_y, eb_x, p_spine_x)
     up(p_spine_x, eb_y)
-    metal2(eb_gate_y, eb_x, centre_x(ep_pads[-1]))
-    for pad in ep_pads:
-        up(centre_x(pad), eb_gate_y)
+    up(centre_x(pdn_pad), pdn_gate_y)
+    metal2(pdn_gate_y, eb_x, centre_x(pdn_pad))
 
     # IMPLANTS AND RAIL VIAS
     groups = [[row1, row2, c1, c2] + [d for stack in mirror_dummies for d in stack] + p_switches,
-              [tail_p], [pdn, pdb, pdrf, pdq], [kp, dp]]
+              [tail_p], [pdn]]
     for group in groups:
         hull = pya.DBox()
         for mos in group:

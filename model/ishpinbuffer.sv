@@ -3,39 +3,33 @@
 `timescale 1ns / 1ps
 
 module ishpinbuffer #(
-    // Defaults are the tt figures of the model bench on the schematic core.
+    // Defaults are the tt figures of the model bench on the extracted core.
 
     // FOLLOWER
-    parameter real GBW_LOW_MHZ       = 1.404,  // unity-gain frequency near VSS, N tail steered into the P boost pair
-    parameter real GBW_MID_MHZ       = 1.481,  // both pairs on
-    parameter real GBW_HIGH_MHZ      = 1.333,  // near VDD, P tail steered into the N boost pair
-    parameter real BUMP_LOW_MHZ      = 0.2308, // excess at the centre of the lower handover, negative for a dip
-    parameter real BUMP_HIGH_MHZ     = 0.2142, // the same at the upper handover
-    parameter real SWITCH_LOW_V      = 1.12,   // IN at the centre of the lower handover (XMSWN)
-    parameter real SWITCH_HIGH_V     = 1.12,   // VDD - IN at the centre of the upper handover (XMSWP)
-    parameter real SWITCH_SPAN_V     = 0.8,    // IN span of each handover
-    parameter real END_DROP_LOW_PCT  = 19.16,  // GBW lost at IN = 0.2 V, output device out of saturation
-    parameter real END_DROP_HIGH_PCT = 13.39,  // the same at IN = VDD - 0.2 V
-    parameter real END_SPAN_V        = 0.15,   // IN span over which the drop builds up
-    parameter real POLE2_MHZ         = 5.877,  // output pole with the load, OUT at VDD/2
-    parameter real POLE2_SLOPE       = 1.399,  // its change with OUT, MHz/V
-    parameter real POLE2_CURVE       = 1.573,  // MHz/V^2
-    parameter real SLEW_RISE_V_US    = 1.799,
-    parameter real SLEW_FALL_V_US    = 1.725,
-    parameter real SWING_LOW_V       = 0.0205, // OUT above VSS into the load
-    parameter real SWING_HIGH_V      = 0.0336, // OUT below VDD into the load
+    parameter real GBW_P_MHZ      = 0.593,  // unity-gain frequency on the PMOS pair alone (IN near VSS)
+    parameter real GBW_N_MHZ      = 0.7505, // on the NMOS pair alone (IN near VDD)
+    parameter real TURN_ON_N_V    = 0.7,    // IN at which the NMOS pair is half on
+    parameter real TURN_ON_P_V    = 0.77,   // VDD - IN at which the PMOS pair is half on
+    parameter real TURN_ON_SPAN_V = 0.4,    // IN span over which a pair goes from off to on
+    parameter real POLE2_MHZ      = 5.189,  // output pole with the load, OUT at VDD/2
+    parameter real POLE2_SLOPE    = 1.958,  // its change with OUT, MHz/V
+    parameter real POLE2_CURVE    = 2.364,  // MHz/V^2
+    parameter real SLEW_RISE_V_US = 1.84,
+    parameter real SLEW_FALL_V_US = 1.756,
+    parameter real SWING_LOW_V    = 0.0316, // OUT above VSS into the load
+    parameter real SWING_HIGH_V   = 0.0464, // OUT below VDD into the load
 
     // SUPPLY AND BIAS
-    parameter real IDD_ON_UA         = 191.0,  // enabled, unloaded
-    parameter real IDD_OFF_UA        = 0.1954, // powered down
-    parameter real T_BIAS_US         = 0.1483, // EN_BIAS to BIAS_OK
-    parameter real VDD_MIN_V         = 2.0,    // least VDD for BIAS_OK, not measured
+    parameter real IDD_ON_UA      = 156.9,  // enabled, unloaded
+    parameter real IDD_OFF_UA     = 0.1954, // powered down
+    parameter real T_BIAS_US      = 0.1993, // EN_BIAS to BIAS_OK
+    parameter real VDD_MIN_V      = 2.0,    // least VDD for BIAS_OK, not measured
 
     // LOAD
-    parameter real LOAD_OHM          = 10.0e3, // to VDD/2
-    parameter real LOAD_PF           = 30.0,
+    parameter real LOAD_OHM       = 10.0e3, // to VDD/2
+    parameter real LOAD_PF        = 30.0,
 
-    parameter real STEP_NS           = 1.0
+    parameter real STEP_NS        = 1.0
 ) (
     input  real  vdd,
     input  real  vin,
@@ -50,7 +44,6 @@ module ishpinbuffer #(
     localparam real TWO_PI = 6.283185307179586;
     localparam real DT = STEP_NS * 1.0e-9;
     localparam real LOAD_TAU = LOAD_OHM * LOAD_PF * 1.0e-12;
-    localparam real RANGE_END_V = 0.2;      // ends of the input range, from each rail
 
     real integrator;                        // the Miller-compensated first stage, seen at OUT
     real bias_time;
@@ -60,39 +53,21 @@ module ishpinbuffer #(
         return value < low ? low : (value > high ? high : value);
     endfunction
 
-    // Progress of a handover, 0 before its span and 1 after it.
-    function automatic real handed_over(input real level, input real centre);
-        return clip(0.5 + (level - centre) / SWITCH_SPAN_V, 0.0, 1.0);
+    // Share of a pair's current, 0 to 1, across its turn-on.
+    function automatic real turned_on(input real headroom, input real half_on);
+        return clip(0.5 + (headroom - half_on) / TURN_ON_SPAN_V, 0.0, 1.0);
     endfunction
 
-    // Triangle, 1 at the centre of a handover and 0 at its ends.
-    function automatic real in_handover(input real level, input real centre);
-        real distance;
-        distance = level > centre ? level - centre : centre - level;
-        return clip(1.0 - 2.0 * distance / SWITCH_SPAN_V, 0.0, 1.0);
-    endfunction
-
-    // Share of GBW lost towards the ends of the input range.
-    function automatic real end_drop(input real level);
-        return (END_DROP_LOW_PCT * clip((RANGE_END_V + END_SPAN_V - level) / END_SPAN_V, 0.0, 1.0)
-                + END_DROP_HIGH_PCT * clip((level - vdd + RANGE_END_V + END_SPAN_V) / END_SPAN_V, 0.0, 1.0)) / 100.0;
-    endfunction
-
-    // Unity-gain frequency in rad/s: three plateaus joined by linear ramps, a triangular bump at each
-    // handover, and the drop at the ends.
+    // Unity-gain frequency in rad/s: the two pairs add their transconductance.
     function automatic real omega_unity(input real level);
-        real lower, upper, gbw;
-        lower = handed_over(level, SWITCH_LOW_V);
-        upper = handed_over(level, vdd - SWITCH_HIGH_V);
-        gbw = GBW_LOW_MHZ * (1.0 - lower) + GBW_MID_MHZ * (lower - upper) + GBW_HIGH_MHZ * upper
-              + BUMP_LOW_MHZ * in_handover(level, SWITCH_LOW_V) + BUMP_HIGH_MHZ * in_handover(level, vdd - SWITCH_HIGH_V);
-        return TWO_PI * 1.0e6 * gbw * (1.0 - end_drop(level));
+        return TWO_PI * 1.0e6 * (GBW_P_MHZ * turned_on(vdd - level, TURN_ON_P_V)
+                                 + GBW_N_MHZ * turned_on(level, TURN_ON_N_V));
     endfunction
 
-    // Output pole in rad/s, quadratic in OUT between the two handover centres, and held beyond them.
+    // Output pole in rad/s, quadratic in OUT over the span where both pairs are on, and held beyond it.
     function automatic real omega_pole2(input real level);
         real offset;
-        offset = clip(level, SWITCH_LOW_V, vdd - SWITCH_HIGH_V) - vdd / 2.0;
+        offset = clip(level, TURN_ON_N_V + TURN_ON_SPAN_V / 2.0, vdd - TURN_ON_P_V - TURN_ON_SPAN_V / 2.0) - vdd / 2.0;
         return TWO_PI * 1.0e6 * (POLE2_MHZ + POLE2_SLOPE * offset + POLE2_CURVE * offset * offset);
     endfunction
 

@@ -8,7 +8,6 @@ ven_drive EN_DRIVE 0 dc {vddd}
 
 vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC IN 5k
-.nodeset v(out)={vdd/2} v(fb)={vdd/2}
 
 xdut VDD 0 VDDO 0 VDDD IBIAS IN FB OUT EN_BIAS EN_DRIVE BIAS_OK ishp_core
 rload OUT MID 10k

@@ -10,11 +10,8 @@ ishp_core open-loop gain over the input range, IN from 0.2 V to VDD-0.2 V
 ven_bias EN_BIAS 0 dc {vddd}
 ven_drive EN_DRIVE 0 dc {vddd}
 
-* The level is a parameter, so that the operating point of each level starts from OUT and FB at IN.
-.param level={vdd/2}
-vsrc SRC 0 dc {level}
+vsrc SRC 0 dc {vdd/2}
 rsrc SRC IN 5k
-.nodeset v(out)={level} v(fb)={level}
 
 xdut VDD 0 VDDO 0 VDDD IBIAS IN FB OUT EN_BIAS EN_DRIVE BIAS_OK ishp_core
 rload OUT MID 10k
@@ -44,8 +41,7 @@ while side <= 1
     if k = count
       let input = supply/2 + side*(supply/2 - 0.2)
     end
-    alterparam level = $&input
-    reset
+    alter vsrc dc = $&input
     op
     echo "$&input" > level_{$&index}.txt
     if abs(v(out) - v(in)) < 10m

@@ -12,7 +12,6 @@ ven_drive EN_DRIVE 0 dc {vddd}
 
 vsrc SRC 0 dc {vin}
 rsrc SRC IN 5k
-.nodeset v(out)={vin} v(fb)={vin}
 
 xdut VDD 0 VDDO 0 VDDD IBIAS IN FB OUT EN_BIAS EN_DRIVE BIAS_OK ishp_core
 rload OUT MID {rl}

@@ -11,10 +11,7 @@ import measure as m
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SETTLE_TOLERANCE = 1e-3
 STEP_GUARD = 50e-9
-SWITCH_GRID = 0.01
-SPANS = np.arange(0.05, 1.0 + 1e-9, 0.05)
-RANGE_END = 0.2
-GBW_TERMS = ("GBW_LOW_MHZ", "GBW_MID_MHZ", "GBW_HIGH_MHZ", "BUMP_LOW_MHZ", "BUMP_HIGH_MHZ")
+TURN_ON_GRID = 0.01
 
 # Transistor decks of the model bench, each run once a corner.
 DECKS = {
@@ -47,83 +44,44 @@ def two_pole_fit(crossover, margin_deg):
     return crossover * math.hypot(1, crossover / pole2), pole2
 
 
-def gbw_shapes(levels, supply, switch_low, switch_high, span):
-    """Weights of GBW_LOW, GBW_MID, GBW_HIGH, BUMP_LOW and BUMP_HIGH at each level, in the last axis."""
-    upper_centre = supply - switch_high
-    lower = np.clip(0.5 + (levels - switch_low) / span, 0.0, 1.0)
-    upper = np.clip(0.5 + (levels - upper_centre) / span, 0.0, 1.0)
-    lower_bump = np.clip(1.0 - 2.0 * np.abs(levels - switch_low) / span, 0.0, 1.0)
-    upper_bump = np.clip(1.0 - 2.0 * np.abs(levels - upper_centre) / span, 0.0, 1.0)
-    return np.stack(np.broadcast_arrays(1.0 - lower, lower - upper, upper, lower_bump, upper_bump), axis=-1)
+def pair_shares(levels, supply, half_n, half_p, span):
+    """Share of each pair's current at each input level: the model's linear turn-on."""
+    share_n = np.clip(0.5 + (levels - half_n) / span, 0.0, 1.0)
+    share_p = np.clip(0.5 + (supply - levels - half_p) / span, 0.0, 1.0)
+    return share_p, share_n
 
 
-def end_factor(levels, supply, parameters):
-    span = parameters["END_SPAN_V"]
-    low = np.clip((RANGE_END + span - levels) / span, 0.0, 1.0)
-    high = np.clip((levels - supply + RANGE_END + span) / span, 0.0, 1.0)
-    return 1.0 - (parameters["END_DROP_LOW_PCT"] * low + parameters["END_DROP_HIGH_PCT"] * high) / 100.0
+def turn_on(levels, gbw, supply):
+    """Least-squares fit of GBW(IN) = GBW_P share_p(IN) + GBW_N share_n(IN) over the input range.
 
-
-def gbw_law(levels, supply, parameters):
-    """The model's unity-gain frequency in MHz at each input level."""
-    levels = np.asarray(levels, dtype=float)
-    shapes = gbw_shapes(levels, supply, parameters["SWITCH_LOW_V"], parameters["SWITCH_HIGH_V"],
-                        parameters["SWITCH_SPAN_V"])
-    return shapes @ np.array([parameters[name] for name in GBW_TERMS]) * end_factor(levels, supply, parameters)
-
-
-def handovers(levels, gbw, supply):
-    """Least-squares fit of the model's GBW law to the unity-gain frequency (Hz) at each input level.
-
-    The handover centres are searched on a 10 mV grid and the span in 50 mV steps, with the two handovers
-    apart so that the middle value is one of both pairs. For each, the three plateaus and the two bumps
-    follow by linear least squares. The two end levels are left out, because the output device leaves
-    saturation there, and the end drops are their shortfall against the law.
+    The half-on levels and the span are searched on a 10 mV grid; for each, both GBW follow by linear
+    least squares.
     """
-    # The sweep starts both halves at VDD/2, so a level may appear twice, and must give the same GBW.
-    levels, index = np.unique(np.round(np.asarray(levels, dtype=float), 4), return_inverse=True)
-    gbw = np.asarray(gbw, dtype=float)
-    mean = np.bincount(index, gbw) / np.bincount(index)
-    if np.any(np.abs(gbw - mean[index]) > 1e-3 * np.abs(mean[index])):
-        raise m.MeasurementError("a repeated input level gives another GBW")
-    gbw = mean / 1e6
-    if len(levels) < 12:
-        raise m.MeasurementError(f"{len(levels)} input levels, fewer than 12")
-    if abs(levels[0] - RANGE_END) > 1e-3 or abs(levels[-1] - supply + RANGE_END) > 1e-3:
-        raise m.MeasurementError(f"the levels run from {levels[0]:g} to {levels[-1]:g} V, not over the input range")
-    steps = np.diff(levels)
-    if abs(steps[0] - steps[-1]) > 1e-3:
-        raise m.MeasurementError("the two end steps of the levels differ")
-    inner, target = levels[1:-1], gbw[1:-1]
+    levels, gbw = np.asarray(levels, dtype=float), np.asarray(gbw, dtype=float)
+    grid = np.arange(0.2, supply / 2 + 1e-9, TURN_ON_GRID)
+    spans = np.arange(0.05, 1.0 + 1e-9, 0.05)
+    half_n, half_p, span = np.meshgrid(grid, grid, spans, indexing="ij")
+    share_p, share_n = pair_shares(levels[:, None, None, None], supply, half_n, half_p, span)
 
-    # Normal equations at every pair of centres, one span at a time
-    grid = np.arange(RANGE_END, supply / 2 + 1e-9, SWITCH_GRID)
-    best = (np.inf, None)
-    for span in SPANS:
-        shapes = gbw_shapes(inner, supply, grid[:, None, None], grid[None, :, None], span)
-        gram = shapes.swapaxes(-1, -2) @ shapes
-        moment = shapes.swapaxes(-1, -2) @ target
-        solvable = np.linalg.det(gram) > 1e-9 * np.diagonal(gram, axis1=-2, axis2=-1).prod(-1)
-        gram = np.where(solvable[..., None, None], gram, np.eye(len(GBW_TERMS)))
-        terms = np.linalg.solve(gram, moment[..., None])
-        residual = (((shapes @ terms)[..., 0] - target) ** 2).sum(-1)
-        terms = terms[..., 0]
-        apart = grid[:, None] + span <= supply - grid[None, :] + 1e-9
-        residual = np.where(solvable & apart & (terms[..., :3] > 0).all(-1), residual, np.inf)
-        low, high = np.unravel_index(int(np.argmin(residual)), residual.shape)
-        if residual[low, high] < best[0]:
-            best = (residual[low, high], {"SWITCH_LOW_V": float(grid[low]), "SWITCH_HIGH_V": float(grid[high]),
-                                          "SWITCH_SPAN_V": float(span),
-                                          **dict(zip(GBW_TERMS, map(float, terms[low, high])))})
-    if best[1] is None:
-        raise m.MeasurementError("no pair of handovers fits GBW against the input level")
-
-    # End drops
-    parameters = dict(best[1], END_SPAN_V=float(steps[0]), END_DROP_LOW_PCT=0.0, END_DROP_HIGH_PCT=0.0)
-    plain = gbw_law(levels[[0, -1]], supply, parameters)
-    parameters["END_DROP_LOW_PCT"] = 100.0 * (1.0 - gbw[0] / plain[0])
-    parameters["END_DROP_HIGH_PCT"] = 100.0 * (1.0 - gbw[-1] / plain[1])
-    return parameters
+    # Normal equations of the two-column fit at every grid point.
+    pp, nn, pn = (share_p ** 2).sum(0), (share_n ** 2).sum(0), (share_p * share_n).sum(0)
+    gp, gn = (share_p * gbw[:, None, None, None]).sum(0), (share_n * gbw[:, None, None, None]).sum(0)
+    determinant = pp * nn - pn ** 2
+    solvable = determinant > 1e-9 * np.maximum(pp * nn, 1e-30)
+    determinant = np.where(solvable, determinant, 1.0)
+    alone_p, alone_n = (gp * nn - gn * pn) / determinant, (gn * pp - gp * pn) / determinant
+    residual = ((alone_p * share_p + alone_n * share_n - gbw[:, None, None, None]) ** 2).sum(0)
+    residual = np.where(solvable & (alone_p > 0) & (alone_n > 0), residual, np.inf)
+    best = np.unravel_index(int(np.argmin(residual)), residual.shape)
+    if not np.isfinite(residual[best]):
+        raise m.MeasurementError("no turn-on of the two pairs fits GBW against the input level")
+    return {
+        "GBW_P_MHZ": float(alone_p[best]) / 1e6,
+        "GBW_N_MHZ": float(alone_n[best]) / 1e6,
+        "TURN_ON_N_V": float(half_n[best]),
+        "TURN_ON_P_V": float(half_p[best]),
+        "TURN_ON_SPAN_V": float(span[best]),
+    }
 
 
 def loop_parameters(folder, supply):
@@ -133,22 +91,23 @@ def loop_parameters(folder, supply):
         levels.append(level)
         gbw.append(unity)
         poles.append(pole2)
-    parameters = handovers(levels, gbw, supply)
+    parameters = turn_on(levels, gbw, supply)
     parameters.update(pole2_fit(levels, poles, supply, parameters))
     return parameters
 
 
-def pole2_fit(levels, poles, supply, law):
-    """Quadratic fit of the output pole against the level, between the two handover centres.
+def pole2_fit(levels, poles, supply, pairs):
+    """Quadratic fit of the output pole against the level, where both pairs are fully on.
 
-    Towards the rails the phase margin rises by up to 10 deg, which a two-pole fit reads as an output pole
-    up to three times higher and a quadratic cannot follow. The model holds the pole beyond the centres.
+    Beyond that span the pairs' turn-off changes the phase margin, which a two-pole fit would take for
+    a moving output pole.
     """
-    low, high = law["SWITCH_LOW_V"], supply - law["SWITCH_HIGH_V"]
+    low = pairs["TURN_ON_N_V"] + pairs["TURN_ON_SPAN_V"] / 2
+    high = supply - pairs["TURN_ON_P_V"] - pairs["TURN_ON_SPAN_V"] / 2
     levels, poles = np.asarray(levels), np.asarray(poles)
-    inside = (levels >= low - 1e-9) & (levels <= high + 1e-9)
+    inside = (levels >= low) & (levels <= high)
     if np.count_nonzero(inside) < 4:
-        raise m.MeasurementError(f"{np.count_nonzero(inside)} levels between the handovers, fewer than 4")
+        raise m.MeasurementError(f"{np.count_nonzero(inside)} levels with both pairs on, fewer than 4")
     curve, slope, middle = np.polyfit(levels[inside] - supply / 2, poles[inside] / 1e6, 2)
     return {"POLE2_MHZ": middle, "POLE2_SLOPE": slope, "POLE2_CURVE": curve}
 

@@ -5,14 +5,15 @@ ishpinbuffer supply, reference and enable sequences while disabled
 .include $ROOT/tb/ctrl.inc
 
 * scase 0: VDD at 0 us, VDDD at 4 us, EN at 7 us
-* scase 1: VDDD and EN first, VDD at 13 us
+* scase 1: VDDD and EN first, VDD at 27 us
 * scase 2: IBIAS 3 us after EN
 * scase 3: EN low for 1 us while the sequencer counts
 * scase 4: the clock stops and EN falls once the output is released
 * scase 5: EN first, VDD steps to 1 V and then rises at 50 mV/us
 * scase 6: EN high, VDD falls to 1.8 V for 11 us once READY is high
-.param scase=0 fclk=50meg
-.param t_vdd={scase == 1 ? 13u : (scase == 5 ? 1.5u : 0)}
+.param scase=0 fclk_case={scase == 1 ? 20meg : 50meg}
+.param fclk={fclk_case}
+.param t_vdd={scase == 1 ? 27u : (scase == 5 ? 1.5u : 0)}
 .param t_vddd={scase == 0 ? 4u : 0}
 .param t_en={scase == 0 ? 7u : 1u}
 .param t_ibias={scase == 2 ? t_en+3u : 0}
@@ -42,7 +43,11 @@ iref 0 IBIAS pwl(0 0 {t_ibias} 0 {t_ibias+100n} 10u)
 vfloor VDD_FLOOR 0 dc {vdd_floor}
 
 * SEQUENCER AT VDDD
-vclk CLK 0 pulse(0 {vddd} {t_vddd+1u+0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk} {floor((t_stop-t_vddd-1u)*fclk)})
+* The clock is a sine, whose edges are taken at the time steps, except in scase 4, where a square clock
+* stops after a set count. At 50 MHz the output is released 2 us after BIAS_OK, within the 2 us left
+* out for the load's settling, so scase 1 runs at 20 MHz and keeps VDD away for longer than 500 cycles.
+vclk CLK clk_square sin({scase == 4 ? 0 : vddd/2} {scase == 4 ? 0 : vddd/2} {fclk} {t_vddd+1u} 0 -90)
+vclk_stop clk_square 0 pulse(0 {scase == 4 ? vddd : 0} {t_vddd+1u+0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk} {floor((t_stop-t_vddd-1u)*fclk)})
 vrst RST_N 0 pwl(0 0 {t_vddd+1.5u} 0 {t_vddd+1.5u+1n} {vddd})
 ven EN 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd} {t_gap} {vddd} {t_gap+1n} 0 {t_gap+1u} 0 {t_gap+1u+1n} {vddd}
 + {t_stop+0.1u} {vddd} {t_stop+0.1u+1n} 0)
@@ -56,10 +61,11 @@ rload OUT MID 10k
 cload OUT 0 30p
 
 .csparam t_end={t_end}
+.csparam t_max={min(10n, 0.4/fclk)}
 
 .control
 save v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready) v(vdd_floor)
-tran 2n $&t_end 0 10n
+tran 2n $&t_end 0 $&t_max
 set wr_singlescale
 set wr_vecnames
 wrdata sequence.txt v(out) v(mid) i(vddo) v(xdut.xcore.drv) v(vdd) v(ready) v(vdd_floor)

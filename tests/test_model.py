@@ -57,127 +57,57 @@ def test_two_pole_fit_needs_a_margin_below_90(margin):
         model.two_pole_fit(1e6, margin)
 
 
-def sweep_levels(supply):
-    """Input levels in the order of the gbw deck: from VDD/2 outwards in 0.1 V, each half ending 0.2 V from
-    its rail, VDD/2 twice."""
-    count = math.floor((supply / 2 - 0.2) / 0.1 + 1e-6)
-    levels = []
-    for side in (-1, 1):
-        levels += [supply / 2 + side * 0.1 * k for k in range(count)] + [supply / 2 + side * (supply / 2 - 0.2)]
-    return np.array(levels)
-
-
-# Two sets of handovers with the sides swapped, the second with a dip at the lower handover
-LAWS = [
-    {"GBW_LOW_MHZ": 1.2, "GBW_MID_MHZ": 1.5, "GBW_HIGH_MHZ": 1.0, "BUMP_LOW_MHZ": 0.2, "BUMP_HIGH_MHZ": 0.1,
-     "SWITCH_LOW_V": 0.9, "SWITCH_HIGH_V": 1.1, "SWITCH_SPAN_V": 0.6,
-     "END_DROP_LOW_PCT": 20.0, "END_DROP_HIGH_PCT": 10.0, "END_SPAN_V": 0.15},
-    {"GBW_LOW_MHZ": 1.0, "GBW_MID_MHZ": 1.5, "GBW_HIGH_MHZ": 1.2, "BUMP_LOW_MHZ": -0.1, "BUMP_HIGH_MHZ": 0.2,
-     "SWITCH_LOW_V": 1.1, "SWITCH_HIGH_V": 0.9, "SWITCH_SPAN_V": 0.6,
-     "END_DROP_LOW_PCT": 10.0, "END_DROP_HIGH_PCT": 20.0, "END_SPAN_V": 0.15},
-]
-
-
-def test_gbw_law_known_values():
-    law = LAWS[0]
-    levels = [0.2, 0.275, 0.5, 0.75, 0.9, 1.65, 2.2, 2.35, 3.1]
-
-    # Low plateau with the whole and half the end drop, halfway up the lower ramp, lower centre with its
-    # bump, middle, upper centre, halfway down the upper ramp, high plateau at the end.
-    expected = [0.96, 1.08, 1.2, 1.275 + 0.1, 1.35 + 0.2, 1.5, 1.25 + 0.1, 1.125 + 0.05, 0.9]
-    assert model.gbw_law(levels, 3.3, law) == pytest.approx(expected, rel=1e-9)
-
-
-@pytest.mark.parametrize("law", LAWS)
-@pytest.mark.parametrize("order", ["sweep", "reversed"])
-def test_handovers_recover_the_law(law, order):
+@pytest.mark.parametrize("alone", [(0.6e6, 0.8e6), (0.8e6, 0.6e6)])
+def test_turn_on_recovers_each_pair(alone):
     supply = 3.3
-    levels = sweep_levels(supply)
-    if order == "reversed":
-        levels = levels[::-1]
-    fit = model.handovers(levels, 1e6 * model.gbw_law(levels, supply, law), supply)
-    for name in model.GBW_TERMS:
-        assert fit[name] == pytest.approx(law[name], abs=1e-3), name
-    for name in ("SWITCH_LOW_V", "SWITCH_HIGH_V"):
-        assert fit[name] == pytest.approx(law[name], abs=0.006), name
-    assert fit["SWITCH_SPAN_V"] == pytest.approx(law["SWITCH_SPAN_V"], abs=0.026)
-    assert fit["END_SPAN_V"] == pytest.approx(0.15, abs=1e-9)
-    assert fit["END_DROP_LOW_PCT"] == pytest.approx(law["END_DROP_LOW_PCT"], abs=0.1)
-    assert fit["END_DROP_HIGH_PCT"] == pytest.approx(law["END_DROP_HIGH_PCT"], abs=0.1)
+    levels = np.concatenate((np.arange(1.65, 0.19, -0.1), np.arange(1.75, 3.11, 0.1)))
+    share_p, share_n = model.pair_shares(levels, supply, 0.8, 1.1, 0.3)
+    gbw = alone[0] * share_p + alone[1] * share_n
+    fit = model.turn_on(levels, gbw, supply)
+    assert fit["GBW_P_MHZ"] == pytest.approx(alone[0] / 1e6, rel=1e-3)
+    assert fit["GBW_N_MHZ"] == pytest.approx(alone[1] / 1e6, rel=1e-3)
+    assert fit["TURN_ON_N_V"] == pytest.approx(0.8, abs=0.011)
+    assert fit["TURN_ON_P_V"] == pytest.approx(1.1, abs=0.011)
+    assert fit["TURN_ON_SPAN_V"] == pytest.approx(0.3, abs=0.026)
 
 
-def test_handovers_at_low_supply():
-    supply = 2.7
-    law = dict(LAWS[0], SWITCH_LOW_V=0.8, SWITCH_HIGH_V=0.9, SWITCH_SPAN_V=0.4)
-    levels = sweep_levels(supply)
-    fit = model.handovers(levels, 1e6 * model.gbw_law(levels, supply, law), supply)
-    assert fit["GBW_MID_MHZ"] == pytest.approx(1.5, abs=1e-3)
-    assert fit["SWITCH_HIGH_V"] == pytest.approx(0.9, abs=0.006)
-
-
-def test_handovers_negative_gbw_fails():
-    levels = sweep_levels(3.3)
+def test_turn_on_flat_gbw_fails():
+    levels = np.arange(0.2, 3.11, 0.1)
     with pytest.raises(m.MeasurementError):
-        model.handovers(levels, np.full(len(levels), -1.0e6), 3.3)
-
-
-def test_handovers_short_sweep_fails():
-    levels = np.array([0.2, 0.35, 0.45, 1.65, 2.85, 2.95, 3.1])
-    with pytest.raises(m.MeasurementError):
-        model.handovers(levels, np.full(len(levels), 1.0e6), 3.3)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_handovers_repeated_level_must_agree(order):
-    levels = sweep_levels(3.3)[::order]
-    gbw = 1e6 * model.gbw_law(levels, 3.3, LAWS[0])
-    gbw[np.nonzero(np.isclose(levels, 1.65))[0][1]] *= 1.1
-    with pytest.raises(m.MeasurementError):
-        model.handovers(levels, gbw, 3.3)
-
-
-@pytest.mark.parametrize("cut", ["low", "high"])
-def test_handovers_need_the_whole_range(cut):
-    levels = sweep_levels(3.3)
-    levels = levels[levels > 0.25] if cut == "low" else levels[levels < 3.05]
-    with pytest.raises(m.MeasurementError):
-        model.handovers(levels, 1e6 * model.gbw_law(levels, 3.3, LAWS[0]), 3.3)
+        model.turn_on(levels, np.full(len(levels), -1.0), 3.3)
 
 
 def test_loop_parameters_from_files(tmp_path):
     supply, frequency = 3.3, np.logspace(4, 8, 81)
-    levels = sweep_levels(supply)
-    gbw = model.gbw_law(levels, supply, LAWS[0])
+    levels = np.arange(0.2, 3.11, 0.1)
+    share_p, share_n = model.pair_shares(levels, supply, 0.9, 0.9, 0.2)
     for index, level in enumerate(levels):
-        gain = two_pole_loop(frequency, 1e6 * gbw[index], 5e6)
+        gain = two_pole_loop(frequency, 0.7e6 * share_p[index] + 0.9e6 * share_n[index], 5e6)
         (tmp_path / f"level_{index}.txt").write_text(f"{level}\n")
         write_table(tmp_path / f"loop_{index}.txt", ["frequency", "v(fb)", "v(fb)", "v(out)", "v(out)"],
                     [frequency, np.ones_like(frequency), np.zeros_like(frequency), -gain.real, -gain.imag])
     fit = model.loop_parameters(str(tmp_path), supply)
-    assert fit["GBW_LOW_MHZ"] == pytest.approx(1.2, rel=1e-2)
-    assert fit["GBW_MID_MHZ"] == pytest.approx(1.5, rel=1e-2)
-    assert fit["GBW_HIGH_MHZ"] == pytest.approx(1.0, rel=1e-2)
-    assert fit["SWITCH_LOW_V"] == pytest.approx(0.9, abs=0.021)
-    assert fit["SWITCH_HIGH_V"] == pytest.approx(1.1, abs=0.021)
+    assert fit["GBW_P_MHZ"] == pytest.approx(0.7, rel=1e-2)
+    assert fit["GBW_N_MHZ"] == pytest.approx(0.9, rel=1e-2)
     assert fit["POLE2_MHZ"] == pytest.approx(5.0, rel=3e-2)
 
 
-def test_pole2_fit_leaves_out_the_plateaus():
+def test_pole2_fit_leaves_out_levels_with_one_pair():
     levels = np.arange(0.2, 3.11, 0.1)
     offset = levels - 1.65
-    poles = np.where((levels > 0.85) & (levels < 2.35), 5e6 + 1e6 * offset + 2e6 * offset ** 2, 50e6)
-    law = {"SWITCH_LOW_V": 0.9, "SWITCH_HIGH_V": 1.0}
-    fit = model.pole2_fit(levels, poles, 3.3, law)
+    poles = np.where((levels > 0.75) & (levels < 2.65), 5e6 + 1e6 * offset + 2e6 * offset ** 2, 50e6)
+    pairs = {"TURN_ON_N_V": 0.7, "TURN_ON_P_V": 0.6, "TURN_ON_SPAN_V": 0.2}
+    fit = model.pole2_fit(levels, poles, 3.3, pairs)
     assert fit["POLE2_MHZ"] == pytest.approx(5.0, rel=1e-6)
     assert fit["POLE2_SLOPE"] == pytest.approx(1.0, rel=1e-6)
     assert fit["POLE2_CURVE"] == pytest.approx(2.0, rel=1e-6)
 
 
-def test_pole2_fit_needs_levels_between_the_handovers():
+def test_pole2_fit_needs_both_pairs_on():
     levels = np.arange(0.2, 3.11, 0.1)
-    law = {"SWITCH_LOW_V": 1.55, "SWITCH_HIGH_V": 1.55}
+    pairs = {"TURN_ON_N_V": 1.5, "TURN_ON_P_V": 1.5, "TURN_ON_SPAN_V": 0.2}
     with pytest.raises(m.MeasurementError):
-        model.pole2_fit(levels, np.full(len(levels), 5e6), 3.3, law)
+        model.pole2_fit(levels, np.full(len(levels), 5e6), 3.3, pairs)
 
 
 def test_loop_parameters_garbled_level_fails(tmp_path):
@@ -285,8 +215,8 @@ def test_compose_fails_without_the_core(tmp_path):
 
 
 def test_parameter_file_lists_overrides():
-    text = model.parameter_file({"SLEW_RISE_V_US": 2.5, "GBW_MID_MHZ": 0.75})
-    assert text == "    .GBW_MID_MHZ(0.75),\n    .SLEW_RISE_V_US(2.5)\n"
+    text = model.parameter_file({"SLEW_RISE_V_US": 2.5, "GBW_P_MHZ": 0.75})
+    assert text == "    .GBW_P_MHZ(0.75),\n    .SLEW_RISE_V_US(2.5)\n"
 
 
 # THE MODEL ITSELF, ON KNOWN PARAMETERS
@@ -326,26 +256,23 @@ def test_model_slew_each_direction(known):
     t, out = m.column(known, "time"), m.column(known, "vout")
     assert model.ramp_rate(t, out, 5e-6, 9e-6) == pytest.approx(2e6, rel=2e-2)
 
-    # Falling towards 0.65 V on the low plateau, the last 0.6 V are no longer slew-limited.
+    # Falling towards 0.65 V, where GBW is lowest, the last 0.6 V are no longer slew-limited.
     early = m.first_crossing(t, out, 2.25, rising=False, after=10e-6)
     late = m.first_crossing(t, out, 1.45, rising=False, after=10e-6)
     assert 0.8 / (late - early) == pytest.approx(4e6, rel=1e-2)
 
 
-# Plateaus, handover centres with their bumps, and the range ends with their drops
-@pytest.mark.parametrize("start, step, gbw", [(15e-6, 0.01, 1e6), (25e-6, 0.01, 2e6), (35e-6, 0.01, 3e6),
-                                              (45e-6, 0.01, 2.5e6), (55e-6, 0.01, 3.5e6),
-                                              (65e-6, -0.01, 0.5e6), (75e-6, 0.01, 1.5e6)])
-def test_model_bandwidth_follows_the_input(known, start, step, gbw):
+@pytest.mark.parametrize("start, gbw", [(15e-6, 1e6), (25e-6, 2e6), (35e-6, 3e6)])
+def test_model_bandwidth_follows_the_input(known, start, gbw):
     t, out = m.column(known, "time"), m.column(known, "vout")
-    assert time_constant(t, out, start, step) == pytest.approx(1 / (2 * math.pi * gbw), rel=3e-2)
+    assert time_constant(t, out, start, 0.01) == pytest.approx(1 / (2 * math.pi * gbw), rel=3e-2)
 
 
 def test_model_clamps_and_high_impedance(known):
     t, out = m.column(known, "time"), m.column(known, "vout")
-    assert m.value_at(t, out, 84.9e-6) == pytest.approx(0.1, abs=1e-6)
-    assert m.value_at(t, out, 89.9e-6) == pytest.approx(3.15, abs=1e-6)
-    assert m.value_at(t, out, 90.3e-6) == pytest.approx(1.65 + 1.5 * math.exp(-1), rel=1e-2)
+    assert m.value_at(t, out, 44.9e-6) == pytest.approx(0.1, abs=1e-6)
+    assert m.value_at(t, out, 49.9e-6) == pytest.approx(3.1, abs=1e-6)
+    assert m.value_at(t, out, 50.3e-6) == pytest.approx(1.65 + 1.45 * math.exp(-1), rel=1e-2)
 
 
 def test_model_supply_current(known):
@@ -353,4 +280,4 @@ def test_model_supply_current(known):
     assert m.value_at(t, idd, 0.5e-6) == pytest.approx(1e-6)
     assert m.value_at(t, idd, 9.9e-6) == pytest.approx(100e-6 + 1.0 / 10e3, rel=1e-3)
     assert m.value_at(t, idd, 14.9e-6) == pytest.approx(100e-6, rel=1e-3)
-    assert m.value_at(t, idd, 96.9e-6) == pytest.approx(1e-6)
+    assert m.value_at(t, idd, 56.9e-6) == pytest.approx(1e-6)

@@ -20,13 +20,6 @@ C {opin.sym} 1550 990 0 0 {name=p13 lab=BG}
 C {opin.sym} 1550 1210 0 0 {name=p14 lab=BIAS_OK}
 T {REFERENCE} 60 -90 0 0 0.4 0.4 {}
 T {NMOS MIRRORS AND PMOS DIODES} 470 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 900 0 0 {name=MPDVA l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 900 0 0 {name=l501 sig_type=std_logic lab=EB}
-C {lab_pin.sym} 1940 870 0 1 {name=l502 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1940 930 0 1 {name=l503 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 1940 900 0 1 {name=l504 sig_type=std_logic lab=VDD}
-T {weak switch, VA at a rail
-in power-down} 1960 915 0 0 0.2 0.2 {}
 N 40 230 170 230 {lab=IBIAS}
 N 170 230 310 230 {lab=IBIAS}
 N 310 230 370 230 {lab=IBIAS}
@@ -345,15 +338,7 @@ N 1190 840 1190 810 {lab=VDD}
 N 1190 1350 1190 1420 {lab=VSS}
 N 1190 1320 1190 1350 {lab=VSS}
 N 1190 870 1190 1020 {lab=CMP}
-N 1190 1020 1190 1150 {lab=CMP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1170 1180 0 0 {name=MVS l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1150 1180 0 0 {name=l72 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 1190 1180 0 1 {name=l73 sig_type=std_logic lab=VSS text_size_0=0.15}
-N 1190 1210 1190 1290 {lab=CMN}
-C {lab_pin.sym} 1190 1250 0 0 {name=l74 sig_type=std_logic lab=CMN text_size_0=0.15}
-T {VDD gate: CMP can fall
-only while VA is high;
-small gate area} 1202 1190 0 0 0.2 0.2 {}
+N 1190 1020 1190 1290 {lab=CMP}
 C {lab_pin.sym} 1190 1060 0 0 {name=l66 sig_type=std_logic lab=CMP text_size_0=0.15}
 T {0.5 to 1.8 uA over corners,
 trips at 2 to 7 uA of IBIAS} 1202 880 0 0 0.2 0.2 {}
@@ -396,35 +381,3 @@ T {weak pull-down,
 N 40 780 1390 780 {lab=VDD}
 C {lab_pin.sym} 40 780 0 0 {name=l71 sig_type=std_logic lab=VDD}
 N 40 1420 1390 1420 {lab=VSS}
-T {VDD-GOOD DETECTOR} 1650 730 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 900 0 0 {name=MVP l=6.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 870 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1740 900 0 1 {name=l76 sig_type=std_logic lab=VDD text_size_0=0.15}
-N 1700 900 1680 900 {lab=VA}
-N 1680 900 1680 960 {lab=VA}
-N 1680 960 1740 960 {lab=VA}
-N 1740 930 1740 960 {lab=VA}
-N 1740 960 1740 990 {lab=VA}
-N 1740 990 1740 1030 {lab=VA}
-C {lab_pin.sym} 1740 990 0 0 {name=l77 sig_type=std_logic lab=VA}
-T {diode near its zero-TC density
-at 1 uA; its Vsg and the Vgs of
-XMVS set the rising trip, 2.2 to 2.5 V.
-Small gate, so VA falls faster
-than CMP at enable} 1760 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1060 0 0 {name=MVK l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1060 0 0 {name=l78 sig_type=std_logic lab=NMIR}
-N 1740 1060 1740 1090 {lab=VSS}
-C {lab_pin.sym} 1740 1090 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {a tenth of XMB0,
-1 uA, off in
-power-down} 1600 1110 0 0 0.2 0.2 {}
-N 1740 990 1880 990 {lab=VA}
-N 1880 990 1880 1030 {lab=VA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 1060 0 0 {name=MVK2 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1060 0 0 {name=l80 sig_type=std_logic lab=NMIR}
-C {lab_pin.sym} 1880 1060 0 1 {name=l81 sig_type=std_logic lab=VSS text_size_0=0.15}
-C {lab_pin.sym} 1880 1090 0 1 {name=l82 sig_type=std_logic lab=BG}
-T {0.25 uA more while BG is
-low, off once BG rises:
-0.1 to 0.16 V of hysteresis} 1900 1100 0 0 0.2 0.2 {}

@@ -16,8 +16,6 @@ C {ipin.sym} -60 610 0 0 {name=p9 lab=DRV}
 C {ipin.sym} -60 670 0 0 {name=p10 lab=DRVB}
 C {ipin.sym} -60 80 0 0 {name=p11 lab=EB}
 C {ipin.sym} -60 240 0 0 {name=p12 lab=EBB}
-C {iopin.sym} 980 60 0 0 {name=p13 lab=VDDO}
-C {iopin.sym} 980 120 0 0 {name=p14 lab=VSSO}
 N -40 0 980 0 {lab=VDD}
 N -40 410 980 410 {lab=VSS}
 C {lab_pin.sym} -40 410 0 0 {name=l1 sig_type=std_logic lab=VSS}
@@ -26,14 +24,12 @@ C {lab_pin.sym} -40 530 0 0 {name=l2 sig_type=std_logic lab=VDD}
 N -40 940 980 940 {lab=VSS}
 T {VFP STACK} 110 -60 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 80 0 0 {name=MRP l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 170 50 170 25 {lab=VDDO}
-C {lab_pin.sym} 170 25 0 0 {name=l40 sig_type=std_logic lab=VDDO}
-N 170 80 170 50 {lab=VDDO}
+N 170 50 170 0 {lab=VDD}
+N 170 80 170 50 {lab=VDD}
 N 130 80 130 145 {lab=PS}
 N 130 145 170 145 {lab=PS}
 N 170 110 170 145 {lab=PS}
-T {output PMOS replica, 1:12,
-a finger of the XMP row} 180 116 0 0 0.2 0.2 {}
+T {output PMOS replica, 1:12} 180 116 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 210 0 0 {name=MRAP l=1u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 170 145 170 180 {lab=PS}
 N 170 210 220 210 {lab=VDD}
@@ -41,8 +37,8 @@ C {lab_pin.sym} 220 210 0 1 {name=l3 sig_type=std_logic lab=VDD}
 N 130 210 130 275 {lab=VFP}
 N 130 275 170 275 {lab=VFP}
 N 170 240 170 275 {lab=VFP}
-T {replica of XMAP at 0.45 of
-its width, both
+T {two-thirds replica
+of XMAP, both
 wells on VDD} 110 190 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 340 0 0 {name=MSN l=8u w=9.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 170 275 170 310 {lab=VFP}
@@ -51,16 +47,14 @@ N 170 340 170 370 {lab=VSS}
 N -60 340 130 340 {lab=VBN}
 T {5 uA stack current} 260 330 0 0 0.2 0.2 {}
 T {POWER-DOWN} -60 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 80 0 0 {name=MPDS l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 80 0 0 {name=MPDS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 50 20 0 {lab=VDD}
 N 20 80 20 50 {lab=VDD}
 N -60 80 -20 80 {lab=EB}
 N 20 110 20 145 {lab=PS}
 N 20 145 130 145 {lab=PS}
 C {lab_wire.sym} 80 145 0 0 {name=l4 sig_type=std_logic lab=PS}
-T {weak switch: PS sits in the VDDO
-well, and a slow edge keeps the
-VDDO spike at disable small} 30 116 0 0 0.2 0.2 {}
+T {minimum switch} 30 116 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 310 80 0 0 {name=MPDF l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 330 50 330 0 {lab=VDD}
 N 330 80 330 50 {lab=VDD}
@@ -72,11 +66,11 @@ C {lab_wire.sym} 310 275 0 0 {name=l6 sig_type=std_logic lab=VFP}
 N 330 110 330 210 {lab=VFP}
 N 330 210 330 275 {lab=VFP}
 T {FLOATING CURRENT SOURCE} 350 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 370 210 0 0 {name=MFP l=1u w=13.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 370 210 0 0 {name=MFP l=1u w=9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 330 210 350 210 {lab=VFP}
 N 390 210 440 210 {lab=VDD}
 C {lab_pin.sym} 440 210 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 210 0 1 {name=MFN l=1u w=4.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 210 0 1 {name=MFN l=1u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 600 210 550 210 {lab=VSS}
 C {lab_pin.sym} 550 210 0 0 {name=l8 sig_type=std_logic lab=VSS}
 N 390 180 495 180 {lab=XT}
@@ -103,19 +97,16 @@ N 750 145 790 145 {lab=VFN}
 N 790 210 840 210 {lab=VSS}
 C {lab_pin.sym} 840 210 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N 790 240 790 275 {lab=NS}
-T {replica of
-XMAN at 0.45
-of its width} 895 190 0 0 0.2 0.2 {}
+T {two-thirds
+replica
+of XMAN} 895 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 770 340 0 0 {name=MRN l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 790 275 790 310 {lab=NS}
 N 750 340 750 275 {lab=NS}
 N 750 275 790 275 {lab=NS}
-N 790 370 790 390 {lab=VSSO}
-C {lab_pin.sym} 790 390 0 0 {name=l41 sig_type=std_logic lab=VSSO}
-N 790 340 840 340 {lab=VSS}
-C {lab_pin.sym} 840 340 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {output NMOS replica, 1:12,
-a finger of the XMN row} 800 376 0 0 0.2 0.2 {}
+N 790 370 790 410 {lab=VSS}
+N 790 340 790 370 {lab=VSS}
+T {output NMOS replica, 1:12} 800 376 0 0 0.2 0.2 {}
 N 750 145 660 145 {lab=VFN}
 C {lab_wire.sym} 730 145 0 0 {name=l13 sig_type=std_logic lab=VFN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 340 0 0 {name=MNDF l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -165,11 +156,11 @@ N 380 740 380 675 {lab=FPG}
 N 380 675 260 675 {lab=FPG}
 C {lab_wire.sym} 360 675 0 0 {name=l23 sig_type=std_logic lab=FPG}
 T {FLOATING CLASS-AB PAIR} 400 470 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 740 0 0 {name=MAP l=1u w=13.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 740 0 0 {name=MAP l=1u w=9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 380 740 400 740 {lab=FPG}
 N 440 740 490 740 {lab=VDD}
 C {lab_pin.sym} 490 740 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 670 740 0 1 {name=MAN l=1u w=4.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 670 740 0 1 {name=MAN l=1u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 650 740 600 740 {lab=VSS}
 C {lab_pin.sym} 600 740 0 0 {name=l25 sig_type=std_logic lab=VSS}
 N 440 710 545 710 {lab=GP}
@@ -178,8 +169,8 @@ C {lab_wire.sym} 545 710 0 0 {name=l26 sig_type=std_logic lab=GP}
 N 440 770 545 770 {lab=GN}
 N 545 770 650 770 {lab=GN}
 C {lab_wire.sym} 545 770 2 0 {name=l27 sig_type=std_logic lab=GN}
-T {12.5 uA each, same L as the output
-devices, width set for Iq of 60 uA} 410 790 0 0 0.2 0.2 {}
+T {7.5 uA each, same L as
+the output devices} 410 790 0 0 0.2 0.2 {}
 N 690 740 710 740 {lab=FNG}
 T {GATE SWITCHES} 790 470 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 850 610 0 1 {name=MTNP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

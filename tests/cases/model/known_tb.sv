@@ -9,13 +9,11 @@ module known_tb;
     integer file;
 
     ishpinbuffer #(
-        .GBW_LOW_MHZ(1.0), .GBW_MID_MHZ(3.0), .GBW_HIGH_MHZ(2.0),
-        .BUMP_LOW_MHZ(0.5), .BUMP_HIGH_MHZ(1.0),
-        .SWITCH_LOW_V(1.0), .SWITCH_HIGH_V(0.9), .SWITCH_SPAN_V(0.4),
-        .END_DROP_LOW_PCT(50.0), .END_DROP_HIGH_PCT(25.0), .END_SPAN_V(0.1),
+        .GBW_P_MHZ(1.0), .GBW_N_MHZ(2.0),
+        .TURN_ON_N_V(1.0), .TURN_ON_P_V(1.0), .TURN_ON_SPAN_V(0.2),
         .POLE2_MHZ(1000.0),
         .SLEW_RISE_V_US(2.0), .SLEW_FALL_V_US(4.0),
-        .SWING_LOW_V(0.1), .SWING_HIGH_V(0.15),
+        .SWING_LOW_V(0.1), .SWING_HIGH_V(0.2),
         .IDD_ON_UA(100.0), .IDD_OFF_UA(1.0), .T_BIAS_US(1.0),
         .LOAD_OHM(10.0e3), .LOAD_PF(30.0)
     ) buffer (
@@ -34,23 +32,15 @@ module known_tb;
         #2000  en_drive = 1'b1;          // 3 us
         #2000  vin = 2.65;               // 5 us: slew up
         #5000  vin = 0.65;               // 10 us: slew down
-        #5000  vin = 0.66;               // 15 us: small step, low plateau
+        #5000  vin = 0.66;               // 15 us: small step, PMOS pair alone
         #5000  vin = 2.65;               // 20 us
-        #5000  vin = 2.66;               // 25 us: small step, high plateau
+        #5000  vin = 2.66;               // 25 us: small step, NMOS pair alone
         #5000  vin = 1.65;               // 30 us
-        #5000  vin = 1.66;               // 35 us: small step, middle
-        #5000  vin = 0.99;               // 40 us
-        #5000  vin = 1.0;                // 45 us: small step, centre of the lower handover
-        #5000  vin = 2.39;               // 50 us
-        #5000  vin = 2.4;                // 55 us: small step, centre of the upper handover
-        #5000  vin = 0.21;               // 60 us
-        #5000  vin = 0.2;                // 65 us: small step down, low end of the range
-        #5000  vin = 3.09;               // 70 us
-        #5000  vin = 3.1;                // 75 us: small step, high end of the range
-        #5000  vin = 0.0;                // 80 us: low clamp
-        #5000  vin = 3.3;                // 85 us: high clamp
-        #5000  en_drive = 1'b0;          // 90 us: released into the load
-        #5000  en_bias = 1'b0;           // 95 us
+        #5000  vin = 1.66;               // 35 us: small step, both pairs
+        #5000  vin = 0.0;                // 40 us: low clamp
+        #5000  vin = 3.3;                // 45 us: high clamp
+        #5000  en_drive = 1'b0;          // 50 us: released into the load
+        #5000  en_bias = 1'b0;           // 55 us
         #2000  $fclose(file);
         $finish;
     end

@@ -58,7 +58,7 @@ The datasheet (doc/datasheet.md) gives every row with its minimum, typical and m
 | The same in Verilator | 15% | 7.4% | ff_cold | model and extracted |
 | Enable logic bench failures | 0 | 0 | | RTL |
 | Unknown outputs after reset | 0 | 0 | | RTL |
-| Worst slack, slow and fast corner, 5% derate | 0 ns | 0.18 and 0.11 ns | | routed |
+| Worst slack, slow and fast corner, 5% derate | 0 ns | 0.27 and 0.11 ns | | routed |
 | Detailed-route violations | 0 | 0 | | routed |
 
 The project's own rows are listed in signoff/ishpinbuffer.toml and were met in the same run. They cover
@@ -72,8 +72,10 @@ is empty.
 
 ![ishp_core](doc/ishp_core_layout.png)
 
-ishp_core is drawn by layout/ishp_core.py from the kit's PCells, with hand-written placement and wires,
-as one macro of 250.9 x 137.2 um (34428 um2). The bias cell with both level shifters above it is on the
+ishp_core is drawn from the kit's PCells with hand-written placement and wires, as one macro of 250.9 x
+137.2 um (34428 um2). layout/draw.py holds the shared drawing helpers, each leaf has a script of its own
+(layout/ishp_lvlshift.py, ishp_bias.py, ishp_input.py and ishp_driver.py, the last with the class-AB
+control and the output stage), and layout/ishp_core.py places them and joins them. The bias cell with both level shifters above it is on the
 left, the input stage in the middle and the class-AB control with the output devices on the right, under
 the two Miller capacitors. Inter-block signals run in Metal4 channels below and above the cells, joined by
 Metal5. `signoff run signoff/ishp_core.toml` passes DRC (the kit's KLayout deck, without density and
@@ -117,7 +119,7 @@ make setup step
 make test
 ```
 
-`make BENCH CORNER=NAME` runs any one bench at one corner (function, iq, step, loop, gain, linearity,
+`make BENCH CORNER=NAME` runs any one bench at one corner (function, iq, step, loop, gbw, gain, linearity,
 offset, supply, wake, psrr, sequence, lvlshift, powerdown, shortcircuit, model, logic, flow). `make
 crossings` runs the shortest bench of each block once at the crossings of the specification's ranges and
 writes doc/crossings.md. `make plots` runs the benches behind the datasheet's curves and draws them, and
@@ -140,7 +142,7 @@ convert.
 |---|---|
 | xschem/ | leaf cells ishp_bias, ishp_input, ishp_classab, ishp_output, ishp_lvlshift |
 | spice/ | hand-written tops ishp_core and ishpinbuffer |
-| layout/ | the KLayout script that draws ishp_core and its picture script |
+| layout/ | the KLayout scripts that draw ishp_core, one a cell with shared helpers, and its picture script |
 | rtl/ | ishp_ctrl, the enable sequencer |
 | model/ | the real-number SystemVerilog model of ishpinbuffer |
 | flow/ | the OpenROAD flow script of ishp_ctrl, its configuration and constraints |
@@ -155,9 +157,12 @@ convert.
   by a switch, so the operating point needs no simulator shunt. The IP then draws at most 0.42 uA from
   VDD, VDDO and VDDD (powerdown bench, extracted, sf_cold). The 10 uA reference is shorted to VSS while
   disabled, and should be switched off by its owner while the buffer is.
-- The loop bench is the only one that starts fully enabled from DC. On the schematic its operating point
-  at ss_cold could fail because of the level shifter's no-VDDD detector; on the extracted core, which is
-  what is signed off, every case converges (doc/failures/enabled_operating_point.md).
+- The loop, gain and gbw benches start fully enabled from DC. ngspice's transient fallback for a failed
+  operating point can end in a state where OUT does not follow IN, so these decks check OUT against IN
+  at their operating point and write no data otherwise, which fails the measurement.
+- The sequencer in the function and wake decks runs on a sine clock, whose edges are taken at the time
+  steps, with a largest step of 0.4 of a clock period. A square clock with 1 ns edges cost about 30
+  steps a period, and the two decks now run about three times faster with the same figures.
 - Four faults are planted, each a patch that signoff applies to a copy: a replica at a fifth of its
   width (iq_output fails), the Miller capacitors at a tenth of their length (phase_margin fails, as the
   model's GBW rises tenfold), a gate left unrouted in the layout (LVS fails, in the ishp_core
