@@ -41,3 +41,24 @@ None yet, so the stage is not in this release and the old input stage stays. The
 now check that OUT follows IN at their operating point and write no data otherwise, so a wrong
 fallback state can no longer pass as a measurement. The next step is an operating point taken from a
 transient start-up and handed to the AC run as a full nodeset, which needs two ngspice runs a case.
+
+## The stage as it was drawn
+
+For the next attempt, the stage that met its rows on the schematic:
+
+| Devices | Size (W/L, fingers) | Nets (D G S B) |
+|---|---|---|
+| XMNB1, XMNB2 (N boost section) | 12/4 um, 4 | TL/TR, FB/IN, SNB, VSS |
+| XMPB1, XMPB2 (P boost section) | 40/4 um, 4 | BL/BR, FB/IN, SPB, VDD |
+| XMSWN, XMSWP (tail switches) | 16/4 um and 32/4 um, 4 | QP VREFN SN VSS; QN VREFP SP VDD |
+| XMQP1, XMQP2 (into the P section, 1.25) | 16/4 and 20/4 um | QP QP VDD VDD; SPB QP VDD VDD |
+| XMQN1, XMQN2 (into the N section, 0.75) | 8/4 and 6/4 um | QN QN VSS VSS; SNB QN VSS VSS |
+| XMRFP, XMDN (VREFN) | 8/4 and 1/8 um | VREFN VBPT VDD VDD; VREFN VREFN VSS VSS |
+| XMRFN, XMDP (VREFP) | 4/8 and 4/8 um | VREFP VBNT VSS VSS; VREFP VREFP VDD VDD |
+| XMKN, XMKP (bleeds, 0.5 uA) | 1/8 and 2/4 um | QP VBNT VSS VSS; QN VBPT VDD VDD |
+| XMS1, XMS2 (summing sinks, 30 uA) | 60/8 um, 6 | as before |
+| XMFP, XMAP and XMFN, XMAN | 13.2/1 and 4.4/1 um, 4 | as before |
+
+The main pairs' wells and XMSWP sit on VDD, and weak power-down switches hold SNB, SPB, VREFN, VREFP, QN
+and QP at a rail. Iq came to 56 to 64 uA over the five corners and the supply to 177 uA at tt
+(schematic).
