@@ -62,11 +62,17 @@ The datasheet (doc/datasheet.md) gives every row with its minimum, typical and m
 | Detailed-route violations | 0 | 0 | | routed |
 
 The project's own rows are listed in signoff/ishpinbuffer.toml and were met in the same run. They cover
-the sequences while disabled, ready after settling at 20 and 50 MHz, the level shifter, the power-down
-current (at most 0.42 uA, sf_cold), Iq over 40 mismatch samples at tt (54.6 to 66.1 uA) and the output
-short-circuit current (16.0 mA at ff_cold, against the 20 mA that the output wires are drawn for). What is
-not built yet, and every unmet figure, would stand in signoff/pending, which the test command prints. It
-is empty.
+the sequences while disabled (clock at 50 MHz, each unpowered interval longer than the 500-cycle count),
+ready after settling at 20 and 50 MHz, the level shifter, the power-down current (at most 0.42 uA,
+sf_cold), Iq over 40 mismatch samples at tt (54.6 to 66.1 uA) and the output short-circuit current (16.0
+mA at ff_cold, against the 20 mA that the output wires are drawn for). Into 30 pF alone with OUT held
+near either rail, OUT moves by at most 44.2 mV at enable (ff_cold, OUT at VDD-0.1 V) and 44.4 mV at
+disable (sf_cold, OUT at VDD-0.2 V) against 50 mV allowed, which is the kick of the P pair's well.
+
+signoff/pending, which the test command prints, holds what is not built yet: the constant-gm input stage
+(designed and drawn, but held back because the enabled operating points of the loop, gain and sweep
+benches fail at the cold corners with it), the VDD-good detector and the replicas drawn as fingers of
+the output rows, which were drawn with it, and the production offset trim. No figure is unmet.
 
 ## Layout
 
@@ -112,7 +118,7 @@ ishpinbuffer is ishp_core with FB tied to OUT.
 
 The main job runs the 1 V step at the typical corner and prints both settling times.
 The test command runs the unit tests of the measurements, prints the open items and runs `signoff run`
-on every configuration in signoff/ (14 min 56 s on 8 cores in the last clean-clone run).
+on every configuration in signoff/ (21 min 19 s on 8 cores in the last clean-clone run).
 
 ```
 make setup step

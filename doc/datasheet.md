@@ -83,22 +83,26 @@ from the extracted core.
 | Deviation from unity gain | IN 0.2 V to VDD-0.2 V, 10 kOhm to VDD/2, mid-supply offset removed | 0.0660 | 0.130 | 0.214 | mV | ≤ 8 | met | extracted |
 | Input offset | before trim, IN at VDD/2, tt only, sigma of 40 mismatch samples | – | 1.28 | – | mV | ≤ 3 | met | extracted |
 | Supply current | unloaded, enabled, IN at VDD/2, tt only | – | 157 | – | uA | ≤ 360 | met | extracted |
-| Wake time | EN rising to OUT within 1 mV, 20 MHz clock, 10 kOhm \|\| 30 pF | 6.02 | 6.13 | 6.40 | us | ≤ 10 | met | extracted |
+| Wake time | EN rising to OUT within 1 mV, 20 MHz clock, 10 kOhm \|\| 30 pF | 6.03 | 6.13 | 6.41 | us | ≤ 10 | met | extracted |
 | Output-stage quiescent current | unloaded, OUT at VDD/2, typical 60 uA ±15% | 56.2 | 60.7 | 64.4 | uA | 51 to 69 (stretch) | met | extracted |
 | PSRR | 1 kHz, follower at VDD/2, 10 kOhm \|\| 30 pF | 66.6 | 69.3 | 71.5 | dB | ≥ 60 (stretch) | met | extracted |
 | Model settling time error, Icarus | 1 mV settling against the transistors, worse edge | 3.16 | 6.60 | 7.42 | % | ≤ 15 | met | model |
 | Model settling time error, Verilator | 1 mV settling against the transistors, worse edge | 3.16 | 6.60 | 7.42 | % | ≤ 15 | met | model |
 | Enable logic bench failures | self-checking bench around the model, tt only | – | 0 | – |  | ≤ 0 | met | RTL |
 | Unknown outputs after reset | Icarus, tt only | – | 0 | – |  | ≤ 0 | met | RTL |
-| Worst slack, slow corner | setup and hold, 5% derate, tt only | – | 0.184 | – | ns | ≥ 0 | met | routed |
-| Worst slack, fast corner | setup and hold, 5% derate, tt only | – | 0.113 | – | ns | ≥ 0 | met | routed |
+| Worst slack, slow corner | setup and hold, 5% derate, tt only | – | 0.273 | – | ns | ≥ 0 | met | routed |
+| Worst slack, fast corner | setup and hold, 5% derate, tt only | – | 0.115 | – | ns | ≥ 0 | met | routed |
 | Detailed-route violations | ishp_ctrl, tt only | – | 0 | – |  | ≤ 0 | met | routed |
-| OUT excursion while disabled | five supply and enable sequences, against VDD/2 of the load, worst of 5 cases per corner | 13.6 | 19.4 | 22.8 | mV | ≤ 50 | met | extracted |
-| VDDO current while disabled | five supply and enable sequences, worst of 5 cases per corner | 11.0 | 16.7 | 23.1 | uA | ≤ 50 | met | extracted |
+| OUT excursion while disabled | five supply and enable sequences, against VDD/2 of the load, worst of 5 cases per corner | 12.0 | 14.7 | 17.0 | mV | ≤ 50 | met | extracted |
+| VDDO current while disabled | five supply and enable sequences, worst of 5 cases per corner | 10.2 | 10.3 | 11.1 | uA | ≤ 50 | met | extracted |
 | READY margin after settling | 20 MHz clock | 19.0 | 19.3 | 19.4 | us | ≥ 0 | met | extracted |
 | READY margin after settling | 50 MHz clock, 30 pF alone, OUT from the opposite rail, worst of 2 cases per corner | 4.84 | 5.16 | 5.50 | us | ≥ 0 | met | extracted |
 | OUT excursion before release | EN rising to EN_DRIVE | 12.1 | 14.5 | 16.8 | mV | ≤ 50 | met | extracted |
 | VDDO current before release | EN rising to EN_DRIVE | 10.4 | 10.4 | 11.2 | uA | ≤ 50 | met | extracted |
+| OUT excursion before release | 30 pF alone, OUT held near either rail, worst of 4 cases per corner | 26.3 | 37.0 | 44.2 | mV | ≤ 50 | met | extracted |
+| VDDO current before release | 30 pF alone, OUT held near either rail, worst of 4 cases per corner | 10.7 | 10.7 | 15.1 | uA | ≤ 50 | met | extracted |
+| OUT excursion after disable | 30 pF alone, EN falling, worst of 4 cases per corner | 34.0 | 37.2 | 44.4 | mV | ≤ 50 | met | extracted |
+| VDDO current after disable | 30 pF alone, EN falling, worst of 4 cases per corner | 0.00889 | 0.141 | 1.28 | uA | ≤ 50 | met | extracted |
 | IBIAS voltage in power-down | 10 uA source connected | 11.6 | 16.7 | 28.7 | mV | ≤ 100 | met | extracted |
 | Level-shifter delay, rising | ishp_lvlshift, A to Y, 100 fF | 0.563 | 0.831 | 1.34 | ns | ≤ 20 | met | extracted |
 | Level-shifter delay, falling | ishp_lvlshift, A to Y, 100 fF | 1.52 | 2.24 | 3.99 | ns | ≤ 20 | met | extracted |
@@ -158,7 +162,7 @@ switched off by its owner while the buffer is. In the sign-off run above:
 - the current from VDD, VDDO and VDDD together is at most 0.416 uA (sf_cold, extracted), without the
   reference's own current, which returns to VSS,
 - the IBIAS pin stays at 28.7 mV (ss_hot, extracted) or below,
-- OUT moves by at most 22.8 mV (ff_cold scase=3, extracted) against its load's VDD/2 while disabled, in five
+- OUT moves by at most 17.0 mV (ff_cold scase=0, extracted) against its load's VDD/2 while disabled, in five
   sequences (VDD before VDDD, VDDD before VDD, IBIAS 3 us late, EN toggled while counting, EN falling with
   the clock stopped),
 - ready stays at 0 mV (tt scase=0, extracted) or below while VDD is below 95% of its value.
@@ -189,7 +193,7 @@ The sequence after en rises is as follows.
 | ready rises | 500 | 25 us | 10 us |
 
 The counts are set in the RTL and sized for 50 MHz, so that OUT has settled before ready rises at the
-fastest clock. From en rising at 20 MHz, OUT is within 1 mV of its final value after 6.40 us (ss_hot, extracted), and
+fastest clock. From en rising at 20 MHz, OUT is within 1 mV of its final value after 6.41 us (ss_hot, extracted), and
 ready follows OUT's settling by at least 19.0 us (ss_hot, extracted). At 50 MHz into 30 pF alone, with OUT starting
 at the opposite rail, the margin is at least 4.84 us (ss_hot fclk=50meg wcase=2, extracted).
 
@@ -243,4 +247,9 @@ its die with the flow's margins is 9639 um2.
 
 These items stand on the pending list of the sign-off, and any row unmet in the run above is added.
 
-Every row is met and nothing is pending.
+| Item | Status | Reason |
+|---|---|---|
+| `constant_gm_input` | open | not built yet: the constant-gm input stage was designed and drawn (DRC and LVS clean), but the loop, gain and open-loop sweep benches lose their enabled operating points at ss_cold, ff_cold and sf_cold with it, so the old stage stays (see the design-failure note on the enabled operating points of the constant-gm stage); its rows gbw_spread (at most 1.20) and full-range settling (at most 3 us) come with it |
+| `vdd_good_detector` | open | not built yet: the VDD-good detector of ishp_bias (trip 2.0 to 2.6 V with hysteresis) with its trip rows and the slow-ramp and brown-out sequence cases (scase 5 and 6 of the sequence deck) comes with the constant-gm release it was drawn with |
+| `replica_fingers` | open | not built yet: the replicas XMRP and XMRN as end fingers of the output rows; the VDDO spike of PS at power-down must be shown below 50 uA first |
+| `offset_trim` | open | not built yet: the production offset trim of the specification's later work |
