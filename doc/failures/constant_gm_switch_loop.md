@@ -23,3 +23,5 @@ on its source, so no loop can form. Each section runs at its main pair's current
 N pair, 1.25 times the P pair, with mirror ratios to match), so its transconductance adds in proportion
 at any inversion level. Small bleeds into the mirror inputs keep both sections and the mirror nodes
 biased while their switch is off.
+
+The stage is held back from this release; see the note on its enabled operating points.

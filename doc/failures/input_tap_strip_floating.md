@@ -20,3 +20,6 @@ The upper dummies of the N pair are joined in Metal1 to the lower dummies of the
 restores the chain from the VSS rail through the sink dummies, the lower strip and both dummy stacks
 to the upper strip. A Metal1 strip along the right edge joins the upper strip to both tap strips of
 the N mirror, and the source of XMNDB is joined to that of XMNDP. LVS of the cell then matches.
+
+This work is held back from this release together with the constant-gm stage; see the note on that
+stage's enabled operating points.

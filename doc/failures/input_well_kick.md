@@ -15,7 +15,11 @@ problem: the cases with OUT near VSS then kicked by 70 to 84 mV.
 
 ## Fix
 
-The wells of XMP1, XMP2, XMPB1, XMPB2 and XMSWP are tied to VDD, so no well swings at enable or disable.
+In the constant-gm stage, which is held back from this release (see the note on its enabled operating
+points), the wells of XMP1, XMP2, XMPB1, XMPB2 and XMSWP are tied to VDD, so no well swings at enable or disable.
 At tt on the schematic the disable cases fell to 6 to 16 mV and the enable cases to 5 to 37 mV. The body
 effect costs the P side a little transconductance near the bottom rail, which the boost section's ratio
 covers.
+
+The released stage keeps its well on SP, and in the clean-clone sign-off run on the extracted core its
+kick into 30 pF alone is at most 44.2 mV at enable and 44.4 mV at disable.

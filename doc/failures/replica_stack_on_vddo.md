@@ -30,3 +30,6 @@ Not found yet. Moving the source of XMPDS to VDDO was tried and did not help (67
 59.3 uA in case 0), so it was not kept. What is left is to slow the edge on PS, which needs XMPDS or EB
 to be sized anew, or to take the replica back out of the VDDO well. The quiescent bench also has to take
 the VFP stack current out of the VDDO current, or measure the output pair in another way.
+
+This work is held back from this release together with the constant-gm stage; see the note on that
+stage's enabled operating points.

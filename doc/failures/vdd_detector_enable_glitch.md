@@ -19,3 +19,6 @@ XMVP was made 0.5 um / 6.5 um and XMVS 2 um / 2 um, which cuts the gate area on 
 about six with the same trips. VA now falls before CMP, and BG stays below 2 mV at enable at all five
 corners. The trips on the ramp of the vddtrip bench are 2.22 to 2.49 V rising and 2.12 to 2.36 V
 falling (schematic).
+
+This work is held back from this release together with the constant-gm stage; see the note on that
+stage's enabled operating points.
