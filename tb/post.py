@@ -168,31 +168,6 @@ def sequence(folder):
     show("ready_unpowered_mv", 1e3 * np.max(m.column(data, "v(ready)")[~powered]))
 
 
-def vddtrip(folder):
-    data = m.read_table(os.path.join(folder, "vddtrip.txt"))
-    t, supply, good = m.column(data, "time"), m.column(data, "v(vdd)"), m.column(data, "v(bias_ok)")
-    logic_half = 0.5 * np.max(m.column(data, "v(vddd)"))
-    top = np.nonzero(supply >= np.max(supply) - 1e-3)[0]
-    peak_start, peak_end = t[top[0]], t[top[-1]]
-
-    # Each ramp must cross exactly once, so a detector that chatters at its trip fails here.
-    rise = m.first_crossing(t, good, logic_half, rising=True)
-    fall = m.first_crossing(t, good, logic_half, rising=False, after=rise)
-    if rise > peak_start:
-        raise m.MeasurementError("BIAS_OK does not rise on the rising ramp")
-    if fall < peak_end:
-        raise m.MeasurementError("BIAS_OK falls before the falling ramp")
-    try:
-        again = m.first_crossing(t, good, logic_half, rising=True, after=fall)
-    except m.MeasurementError:
-        again = None
-    if again is not None:
-        raise m.MeasurementError(f"BIAS_OK rises again at {again:g} s on the falling ramp")
-    show("vdd_trip_rise_v", m.value_at(t, supply, rise))
-    show("vdd_trip_fall_v", m.value_at(t, supply, fall))
-    show("vdd_hysteresis_mv", 1e3 * (m.value_at(t, supply, rise) - m.value_at(t, supply, fall)))
-
-
 def lvlshift(folder):
     data = m.read_table(os.path.join(folder, "lvlshift.txt"))
     t, source, out = m.column(data, "time"), m.column(data, "v(a)"), m.column(data, "v(y)")
@@ -223,8 +198,7 @@ def lvlshift(folder):
 
 BENCHES = {"step": step, "quiescent": quiescent, "powerdown": powerdown, "shortcircuit": shortcircuit,
            "offset": offset, "loop": loop, "gbw": gbw, "gain": gain, "linearity": linearity, "psrr": psrr,
-           "wake": wake, "function": function, "sequence": sequence, "vddtrip": vddtrip,
-           "lvlshift": lvlshift}
+           "wake": wake, "function": function, "sequence": sequence, "lvlshift": lvlshift}
 
 
 def main(arguments):

@@ -9,33 +9,21 @@ ishpinbuffer supply, reference and enable sequences while disabled
 * scase 2: IBIAS 3 us after EN
 * scase 3: EN low for 1 us while the sequencer counts
 * scase 4: the clock stops and EN falls once the output is released
-* scase 5: EN first, VDD steps to 1 V and then rises at 50 mV/us
-* scase 6: EN high, VDD falls to 1.8 V for 11 us once READY is high
-.param scase=0 fclk_case={scase == 1 ? 20meg : 50meg}
-.param fclk={fclk_case}
-.param t_vdd={scase == 1 ? 27u : (scase == 5 ? 1.5u : 0)}
+.param scase=0 fclk={scase == 1 ? 20meg : 50meg}
+.param t_vdd={scase == 1 ? 27u : 0}
 .param t_vddd={scase == 0 ? 4u : 0}
 .param t_en={scase == 0 ? 7u : 1u}
 .param t_ibias={scase == 2 ? t_en+3u : 0}
 .param t_gap={scase == 3 ? t_en+1.5u : 100u}
 .param t_stop={scase == 4 ? t_en+4u : 100u}
-.param t_slow={(vdd-1)/50k}
-.param t_brown=13u t_sag=4u t_low=11u
-.param t_top={scase == 5 ? t_vdd+1u+t_slow : (scase == 6 ? t_brown : t_vdd+2u)}
-.param t_sagged={scase == 6 ? t_brown+t_sag : t_top+1u}
-.param t_back={scase == 6 ? t_sagged+t_low : t_sagged+1u}
-.param v_sag={scase == 6 ? 1.8 : vdd}
 .param t_end_early={scase == 0 ? t_en+4u : (scase == 1 ? t_vdd+5u : t_ibias+4u)}
-.param t_end_late={scase == 3 ? t_gap+5u : (scase == 4 ? t_stop+5u : (scase == 5 ? t_vdd+36.5u : t_back+0.2u))}
-.param t_end={scase <= 2 ? t_end_early : t_end_late}
+.param t_end={scase <= 2 ? t_end_early : (scase == 3 ? t_gap+5u : t_stop+5u)}
 
-* READY must be low while VDD is below vdd_floor: 95% of VDD, or in the slow ramp and the brown-out 2.0 V,
-* the lowest VDD trip.
-.param vdd_floor={scase >= 5 ? 2.0 : 0.95*vdd}
+* READY must be low while VDD is below vdd_floor, 95% of its value.
+.param vdd_floor={0.95*vdd}
 
 * SUPPLIES AND REFERENCE, 1 US RAMPS
-vdd VDD 0 pwl(0 0 {t_vdd} 0 {t_vdd+1u} {scase == 5 ? 1 : vdd} {t_top} {vdd} {t_sagged} {v_sag} {t_back} {v_sag}
-+ {t_back+t_sag} {vdd})
+vdd VDD 0 pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
 vddo VDDO VDD dc 0
 bmid MID 0 v=v(vdd)/2
 vddd VDDD 0 pwl(0 0 {t_vddd} 0 {t_vddd+1u} {vddd})

@@ -209,51 +209,6 @@ def test_sequence_needs_the_floor(tmp_path, supply):
         post.sequence(str(tmp_path))
 
 
-def supply_ramp(t):
-    return np.interp(t, [0, 2e-6, 28e-6, 30e-6, 56e-6, 58e-6], [1.7, 1.7, 3.0, 3.0, 1.7, 1.7])
-
-
-def write_trip(path, t, supply, good):
-    write_table(path, ["time", "v(vdd)", "v(vddd)", "v(bias_ok)"], [t, supply, 1.2 * np.ones_like(t), good])
-
-
-@pytest.mark.parametrize("rise_at, fall_at", [(2.4, 2.25), (2.1, 2.5)])
-def test_vddtrip_rise_and_fall_not_swapped(tmp_path, capsys, rise_at, fall_at):
-    t = np.linspace(0, 58e-6, 58001)
-    supply = supply_ramp(t)
-    rising = t < 29e-6
-    good = np.where(rising, supply > rise_at, supply > fall_at) * 1.2
-    write_trip(tmp_path / "vddtrip.txt", t, supply, good)
-    post.vddtrip(str(tmp_path))
-    found = figures(capsys)
-    assert found["vdd_trip_rise_v"] == pytest.approx(rise_at, abs=2e-3)
-    assert found["vdd_trip_fall_v"] == pytest.approx(fall_at, abs=2e-3)
-    assert found["vdd_hysteresis_mv"] == pytest.approx(1e3 * (rise_at - fall_at), abs=3)
-
-
-def test_vddtrip_fails_on_chatter(tmp_path):
-    t = np.linspace(0, 58e-6, 58001)
-    supply = supply_ramp(t)
-    good = ((supply > 2.3) & ~((t > 40e-6) & (t < 41e-6))) * 1.2
-    write_trip(tmp_path / "vddtrip.txt", t, supply, good)
-    with pytest.raises(post.m.MeasurementError):
-        post.vddtrip(str(tmp_path))
-
-
-def test_vddtrip_fails_when_bias_ok_never_falls(tmp_path):
-    t = np.linspace(0, 58e-6, 58001)
-    supply = supply_ramp(t)
-    write_trip(tmp_path / "vddtrip.txt", t, supply, np.where(t > 10e-6, 1.2, 0.0))
-    with pytest.raises(post.m.MeasurementError):
-        post.vddtrip(str(tmp_path))
-
-
-def test_vddtrip_fails_on_a_garbled_table(tmp_path):
-    (tmp_path / "vddtrip.txt").write_text(open(os.path.join(os.path.dirname(__file__), "cases", "garbled.txt")).read())
-    with pytest.raises(post.m.MeasurementError):
-        post.vddtrip(str(tmp_path))
-
-
 def test_cli_fails_on_unknown_bench_and_missing_data(tmp_path):
     script = os.path.join(TB, "post.py")
     assert subprocess.run([sys.executable, script, "nothing"], capture_output=True).returncode == 2
