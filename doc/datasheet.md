@@ -250,6 +250,6 @@ These items stand on the pending list of the sign-off, and any row unmet in the 
 | Item | Status | Reason |
 |---|---|---|
 | `constant_gm_input` | open | not built yet: the constant-gm input stage was designed and drawn (DRC and LVS clean), but the loop, gain and open-loop sweep benches lose their enabled operating points at ss_cold, ff_cold and sf_cold with it, so the old stage stays (see the design-failure note on the enabled operating points of the constant-gm stage); its rows gbw_spread (at most 1.20) and full-range settling (at most 3 us) come with it |
-| `vdd_good_detector` | open | not built yet: the VDD-good detector of ishp_bias (trip 2.0 to 2.6 V with hysteresis) with its trip rows and the slow-ramp and brown-out sequence cases (scase 5 and 6 of the sequence deck) comes with the constant-gm release it was drawn with |
+| `vdd_good_detector` | open | not built yet: the VDD-good detector of ishp_bias (trip 2.0 to 2.6 V with hysteresis) with its trip bench and rows and the slow-ramp and brown-out sequence cases comes with the constant-gm release it was drawn with |
 | `replica_fingers` | open | not built yet: the replicas XMRP and XMRN as end fingers of the output rows; the VDDO spike of PS at power-down must be shown below 50 uA first |
 | `offset_trim` | open | not built yet: the production offset trim of the specification's later work |
