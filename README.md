@@ -110,7 +110,7 @@ antenna rules) and LVS (Magic and netgen) and holds Iq of the extracted core at 
 | IN, FB | analog in, 0.2 V to VDD-0.2 V | non-inverting and inverting inputs (FB is tied to OUT at the pad) |
 | OUT | analog out | into 10 kOhm to VDD/2 in parallel with 30 pF, or 30 pF alone |
 | EN_BIAS, EN_DRIVE | logic in, VDDD levels | bias on, then output released |
-| BIAS_OK | logic out, VDDD levels | high while VDD is present and the reference is above about half scale |
+| BIAS_OK | logic out, VDDD levels | high while VDD and the reference are present. It does not track half scale, and at slow, hot corners it stays high with the reference far below half scale. |
 
 ishpinbuffer is ishp_core with FB tied to OUT.
 

@@ -24,7 +24,7 @@ ishp_core.
 | IN | analog in, 0.2 V to VDD-0.2 V | buffer input |
 | OUT | analog out | buffer output, also the feedback input of the amplifier |
 | EN_BIAS, EN_DRIVE | logic in, VDDD levels | from ishp_ctrl, bias on and then output released |
-| BIAS_OK | logic out, VDDD levels | high while VDD is present and the reference is above about half scale |
+| BIAS_OK | logic out, VDDD levels | high while VDD and the reference are present. It does not track half scale, and at slow, hot corners it stays high with the reference far below half scale. |
 
 ## Operating conditions
 
@@ -198,8 +198,8 @@ ready follows OUT's settling by at least 19.0 us (ss_hot, extracted). At 50 MHz 
 at the opposite rail, the margin is at least 4.84 us (ss_hot fclk=50meg wcase=2, extracted).
 
 en low or rst_n low clears every flop at once, so en_bias, en_drive and ready fall without a clock. If
-BIAS_OK falls while the buffer is enabled, en_drive and ready fall on the third clock edge, and the count
-starts again when BIAS_OK returns.
+BIAS_OK falls while the buffer is enabled, en_drive and ready fall at once, without a clock, and the
+count starts again when BIAS_OK returns.
 
 ## Real-number model
 
