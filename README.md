@@ -118,7 +118,8 @@ ishpinbuffer is ishp_core with FB tied to OUT.
 
 The main job runs the 1 V step at the typical corner and prints both settling times.
 The test command runs the unit tests of the measurements, prints the open items and runs `signoff run`
-on every configuration in signoff/ (21 min 19 s on 8 cores in the last clean-clone run).
+on every configuration in signoff/. The last clean-clone run took 15 min 34 s on 8 cores and 102
+CPU-minutes (user plus system).
 
 ```
 make setup step
